@@ -1,0 +1,51 @@
+# Colshape build
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
+CELLS := sampler cdac nscore srlatch
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+SCHEMATICS := $(wildcard cells/*.sch cells/*.sym)
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+PYTHON ?= python3
+
+.PHONY: all netlists rtl sim test pytest signoff clean
+
+all: netlists rtl
+
+netlists: $(NETLISTS)
+
+# netlist one block with its subblocks
+build/netlist/%.spice: cells/%.sch $(SCHEMATICS) cells/xschemrc
+	@mkdir -p build/netlist build/home/.xschem
+	HOME=$(CURDIR)/build/home xschem --rcfile cells/xschemrc \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -n -s -q -x -o build/netlist -N $*.spice $< > build/netlist/$*.log 2>&1
+	$(PYTHON) benches/check_netlist.py $@ $*
+
+rtl: build/rtl/sar_control.vvp
+
+# compile the logic for d_cosim
+build/rtl/sar_control.vvp: rtl/sar_control.sv rtl/sar_control_cosim.sv
+	@mkdir -p build/rtl
+	cd build/rtl && ivlng $(CURDIR)/rtl/sar_control.sv $(CURDIR)/rtl/sar_control_cosim.sv
+	@test -f $@
+
+sim: all
+	$(PYTHON) benches/make_sim.py
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+test: all pytest signoff
+	@echo "pending items:"; cat signoff/pending
+
+clean:
+	rm -rf build
