@@ -1,0 +1,23 @@
+Colshape noise-shaping DC
+.include $ROOT/adc/colshape.spice
+.include $ROOT/benches/converter.spice
+
+vtest test_source 0 0
+
+* -1 dBFS of each sign, eleven frames each, stepped in the N cycle
+* Frames start at 150 ns; each level holds three warm-up samples and eight more.
+.param level = {0.9 * 10 ** (-1 / 20) / 2}
+vsinp sinp 0 pwl(0 {vcmin + level} 5.62u {vcmin + level} 5.621u {vcmin - level})
+vsinn sinn 0 pwl(0 {vcmin - level} 5.62u {vcmin - level} 5.621u {vcmin + level})
+
+.save v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(valid) v(sinp) v(sinn)
+
+.tran 0.2n 11.2u
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata codes.txt v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(valid) v(sinp) v(sinn)
+.endc
+.end

@@ -1,0 +1,31 @@
+Colshape noise-shaping sine
+.include $ROOT/adc/colshape.spice
+.include $ROOT/benches/converter.spice
+
+vtest test_source 0 0
+
+* in-band sine at -1 dBFS, 25 kHz
+.param amplitude = {0.9 * 10 ** (-1 / 20) / 2}
+vsinp sinp 0 sin({vcmin} {amplitude} 25k 0)
+vsinn sinn 0 sin({vcmin} {-amplitude} 25k 0)
+
+.save v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(valid)
++ v(sinp) v(sinn) v(vdda) v(refp_source) v(refn_source) i(vdda) i(vrefp_source) i(vrefn_source)
+
+* reset, three warm-up samples and 40 samples
+.tran 0.2n 22.2u
+
+.control
+run
+
+* power over the last 40 frames
+let delivered = -(v(vdda) * i(vdda) + v(refp_source) * i(vrefp_source) + v(refn_source) * i(vrefn_source))
+meas tran power avg delivered from=2.2u to=22.2u
+let analog_power_uw = power * 1e6
+print analog_power_uw
+
+set wr_singlescale
+set wr_vecnames
+wrdata codes.txt v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(valid) v(sinp) v(sinn)
+.endc
+.end
