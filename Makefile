@@ -24,13 +24,18 @@ build/netlist/%.spice: cells/%.sch $(SCHEMATICS) cells/xschemrc
 	  -n -s -q -x -o build/netlist -N $*.spice $< > build/netlist/$*.log 2>&1
 	$(PYTHON) benches/check_netlist.py $@ $*
 
-rtl: build/rtl/sar_control.vvp
+rtl: build/rtl/sar_control.vvp build/rtl/sar_control_tb.vvp build/rtl/sar_control_reset_tb.vvp
 
 # compile the logic for d_cosim
+# The ivlng shim takes the first top-level module, so name the wrapper.
 build/rtl/sar_control.vvp: rtl/sar_control.sv rtl/sar_control_cosim.sv
 	@mkdir -p build/rtl
-	cd build/rtl && ivlng $(CURDIR)/rtl/sar_control.sv $(CURDIR)/rtl/sar_control_cosim.sv
-	@test -f $@
+	iverilog -g2012 -Wall -s sar_control_cosim -o $@ $^
+
+# compile the logic testbenches
+build/rtl/%_tb.vvp: rtl/sar_control.sv tests/rtl/%_tb.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -s $*_tb -o $@ $^
 
 sim: all
 	$(PYTHON) benches/make_sim.py

@@ -33,9 +33,10 @@ abridge_pins [code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d va
 * bridge input load of the logic
 cload_dec dec vss 2f
 
-.model logic_in adc_bridge (in_low=0.6 in_high=1.2 rise_delay=50p fall_delay=50p)
+.model logic_in adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p)
 .model logic_out dac_bridge (out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1e-15
 + t_rise=100p t_fall=100p)
-.model sar_logic d_cosim (simulation="ivlng" sim_args=["$ROOT/build/rtl/sar_control"] delay=200p)
+.model sar_logic d_cosim (simulation="ivlng" delay=300p
++ sim_args=["$ROOT/build/rtl/sar_control.vvp"])
 
 .ends colshape

@@ -32,17 +32,22 @@ rsc share_src share_c3 200
 xcore top_p top_n vcm comp_clk share_top share_c3 hold outp outn vdda vddd 0 nscore
 xlatch outn outp q q_n vdda 0 srlatch
 
-.tran 10p 150n
+* tighten the tolerance, at the default the integration error outweighs a 1 mV input
+.option reltol=1e-5
+.tran 0.1n 150n
 
 .control
-save v(comp_clk) v(q) v(q_n) v(outp) v(outn) i(vdda)
+save v(vdda) v(comp_clk) v(q) v(q_n) v(outp) v(outn) i(vdda)
 run
+let vsup = v(vdda)[0]
+let half = vsup / 2
+let full = 0.9 * vsup
 
 * time the two flips, q rises for top_n higher
-meas tran clk_up1 when v(comp_clk)={vdd/2} rise=2
-meas tran q_up when v(q)={0.9*vdd} rise=1 td=75n
-meas tran clk_up2 when v(comp_clk)={vdd/2} rise=3
-meas tran qn_up when v(q_n)={0.9*vdd} rise=1 td=125n
+meas tran clk_up1 when v(comp_clk)=$&half rise=2
+meas tran q_up when v(q)=$&full rise=1 td=75n
+meas tran clk_up2 when v(comp_clk)=$&half rise=3
+meas tran qn_up when v(q_n)=$&full rise=1 td=125n
 let time_plus_ns = (q_up - clk_up1) * 1e9
 let time_minus_ns = (qn_up - clk_up2) * 1e9
 let time_ns = max(time_plus_ns, time_minus_ns)
@@ -50,11 +55,11 @@ let time_ns = max(time_plus_ns, time_minus_ns)
 * check the signs at the end of each cycle
 meas tran q_end1 find v(q) at=99n
 meas tran q_end2 find v(q) at=149n
-let wrong_decisions = (q_end1 < 0.9*vdd) + (q_end2 > 0.1*vdd)
+let wrong_decisions = (q_end1 lt 0.9*vsup) + (q_end2 gt 0.1*vsup)
 
 * charge from vdda over the measured +1 mV cycle
 meas tran charge integ i(vdda) from=50n to=100n
-let energy_pj = -charge * vdd * 1e12
+let energy_pj = -charge * vsup * 1e12
 
 print time_plus_ns time_minus_ns
 print time_ns wrong_decisions energy_pj

@@ -4,22 +4,23 @@ Colshape test mode
 
 vtest test_source 0 {vdd}
 
-* eight code centres out to 0.9 of full scale, one warm-up frame, then one per frame
-* Codes 13, 242, 46, 209, 79, 176, 112 and 143; the input steps in each N cycle.
+* eight code centres out to 0.9 of full scale, one per frame after a warm-up
+* Codes 13, 242, 46, 209, 79, 176, 112 and 143. The first input is held for five frames
+* because vcm settles from its power-up disturbance, and each later input steps in an N cycle.
 vsinp sinp 0 pwl(
-+ 0n {vcmin - 0.402539} 1120n {vcmin - 0.402539} 1121n {vcmin + 0.402539} 1620n {vcmin + 0.402539}
-+ 1621n {vcmin - 0.286523} 2120n {vcmin - 0.286523} 2121n {vcmin + 0.286523} 2620n {vcmin + 0.286523}
-+ 2621n {vcmin - 0.170508} 3120n {vcmin - 0.170508} 3121n {vcmin + 0.170508} 3620n {vcmin + 0.170508}
-+ 3621n {vcmin - 0.054492} 4120n {vcmin - 0.054492} 4121n {vcmin + 0.054492} 4620n {vcmin + 0.054492})
++ 0n {vcmin - 0.402539} 2620n {vcmin - 0.402539} 2621n {vcmin + 0.402539} 3120n {vcmin + 0.402539}
++ 3121n {vcmin - 0.286523} 3620n {vcmin - 0.286523} 3621n {vcmin + 0.286523} 4120n {vcmin + 0.286523}
++ 4121n {vcmin - 0.170508} 4620n {vcmin - 0.170508} 4621n {vcmin + 0.170508} 5120n {vcmin + 0.170508}
++ 5121n {vcmin - 0.054492} 5620n {vcmin - 0.054492} 5621n {vcmin + 0.054492} 6120n {vcmin + 0.054492})
 vsinn sinn 0 pwl(
-+ 0n {vcmin + 0.402539} 1120n {vcmin + 0.402539} 1121n {vcmin - 0.402539} 1620n {vcmin - 0.402539}
-+ 1621n {vcmin + 0.286523} 2120n {vcmin + 0.286523} 2121n {vcmin - 0.286523} 2620n {vcmin - 0.286523}
-+ 2621n {vcmin + 0.170508} 3120n {vcmin + 0.170508} 3121n {vcmin - 0.170508} 3620n {vcmin - 0.170508}
-+ 3621n {vcmin + 0.054492} 4120n {vcmin + 0.054492} 4121n {vcmin - 0.054492} 4620n {vcmin - 0.054492})
++ 0n {vcmin + 0.402539} 2620n {vcmin + 0.402539} 2621n {vcmin - 0.402539} 3120n {vcmin - 0.402539}
++ 3121n {vcmin + 0.286523} 3620n {vcmin + 0.286523} 3621n {vcmin - 0.286523} 4120n {vcmin - 0.286523}
++ 4121n {vcmin + 0.170508} 4620n {vcmin + 0.170508} 4621n {vcmin - 0.170508} 5120n {vcmin - 0.170508}
++ 5121n {vcmin + 0.054492} 5620n {vcmin + 0.054492} 5621n {vcmin - 0.054492} 6120n {vcmin - 0.054492})
 
 .save v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(valid) v(sinp) v(sinn)
 
-.tran 0.2n 4.65u
+.tran 0.2n 6.15u
 
 .control
 run

@@ -18,18 +18,20 @@ module sar_control (
 );
 
     // Frame states, S = 0, B7..B0 = 1..8, N = 9
-    localparam logic [3:0] SAMPLE   = 4'd0;
+    localparam logic [3:0] SAMPLE    = 4'd0;
     localparam logic [3:0] FIRST_BIT = 4'd1;
-    localparam logic [3:0] LAST_BIT = 4'd8;
-    localparam logic [3:0] SHARE    = 4'd9;
-    localparam logic [3:0] IDLE     = 4'd15;
+    localparam logic [3:0] LAST_BIT  = 4'd8;
+    localparam logic [3:0] SHARE     = 4'd9;
+    localparam logic [3:0] IDLE      = 4'd15;
 
     logic [3:0] state;
     logic [3:0] next_state;
     logic       bit_cycle;
     logic [7:0] decided;
 
-    // Advance the frame
+    // Advance the frame. Reset parks the counter in IDLE rather than N, so
+    // that no sharing phase or strobe fires while reset is held, and the first
+    // rising edge after release starts S.
     assign next_state = (state == SHARE || state == IDLE) ? SAMPLE : state + 4'd1;
     assign bit_cycle  = state >= FIRST_BIT && state <= LAST_BIT;
 
@@ -45,10 +47,10 @@ module sar_control (
 
     // Successive approximation register
     always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n)                   dac <= '0;
-        else if (state == SAMPLE)     dac <= 8'b1000_0000;
-        else if (state == LAST_BIT)   dac <= decided;
-        else if (bit_cycle)           dac <= decided | (8'b1000_0000 >> state);
+        if (!rst_n)                    dac <= '0;
+        else if (state == SAMPLE)      dac <= 8'b1000_0000;
+        else if (state == LAST_BIT)    dac <= decided;
+        else if (bit_cycle)            dac <= decided | (8'b1000_0000 >> state);
         else if (next_state == SAMPLE) dac <= '0;
 
     // Register code, strobe and decisions

@@ -4,7 +4,7 @@
 module sar_control_tb;
 
     logic       clk = 1'b0;
-    logic       rst_n = 1'b0;
+    logic       rst_n;
     logic       test_mode = 1'b0;
     logic       dec = 1'b0;
     logic       samp, comp_clk, share_top, share_c3, hold, valid, dec_out;
@@ -16,7 +16,10 @@ module sar_control_tb;
     integer top_pulses = 0;
     integer c3_pulses = 0;
     real    level = 0.0;
-    logic   checking = 1'b0;
+    logic   last_decision = 1'b0;
+    logic   [7:0] last_code = 8'd0;
+    logic   watching = 1'b0;
+    logic   next_mode = 1'b0;
 
     sar_control dut (.*);
 
@@ -24,11 +27,20 @@ module sar_control_tb;
 
     task automatic fail(input string what);
         failures++;
-        $display("FAIL %0t ns: %s", $time, what);
+        $display("FAIL at %0.1f ns: %s", $realtime, what);
     endtask
+
+    // Reduce with XOR to find x or z, because Icarus 13 takes $isunknown of a
+    // concatenation as true inside an if condition.
+    function automatic logic unknown(input logic [22:0] outputs);
+        return (^outputs) === 1'bx;
+    endfunction
 
     // Compare like an ideal comparator in the low half
     always @(posedge comp_clk) #2 dec = level >= dac;
+
+    // Change the mode in the low half of N, clear of every edge that samples it
+    always @(negedge clk) if (valid) test_mode = next_mode;
 
     // Count gated clock pulses
     always @(posedge comp_clk) comp_pulses++;
@@ -37,8 +49,8 @@ module sar_control_tb;
 
     // Flag unknown outputs once reset is applied
     always @(clk or samp or dac or comp_clk or share_top or share_c3 or hold or code or valid or dec_out)
-        if ($time > 1 && $isunknown({samp, dac, comp_clk, share_top, share_c3, hold, code, valid, dec_out}))
-            fail("unknown output");
+        if (watching && unknown({samp, dac, comp_clk, share_top, share_c3, hold, code, valid, dec_out}))
+            fail($sformatf("unknown output %b", {samp, dac, comp_clk, share_top, share_c3, hold, code, valid, dec_out}));
 
     // Check one cycle in its high and low halves
     task automatic check_cycle(input integer cycle, input logic test, input logic [7:0] expected_dac);
@@ -52,6 +64,10 @@ module sar_control_tb;
         if (share_c3 !== 1'b0) fail($sformatf("share_c3 high in high half of cycle %0d", cycle));
         if (valid !== last) fail($sformatf("valid %b in cycle %0d", valid, cycle));
         if (hold !== test) fail($sformatf("hold %b in cycle %0d", hold, cycle));
+        if (unknown({samp, dac, comp_clk, share_top, share_c3, hold, code, valid, dec_out}))
+            fail($sformatf("unknown output in cycle %0d", cycle));
+        if (cycle < 9 && code !== last_code) fail($sformatf("code changed in cycle %0d", cycle));
+        if (dec_out !== last_decision) fail($sformatf("dec_out %b in cycle %0d", dec_out, cycle));
         if (bit_cycle && dac !== expected_dac)
             fail($sformatf("dac %b, expected %b in cycle %0d", dac, expected_dac, cycle));
         #25;
@@ -59,16 +75,17 @@ module sar_control_tb;
         if (share_top !== 1'b0) fail($sformatf("share_top high in low half of cycle %0d", cycle));
         if (share_c3 !== (last && !test)) fail($sformatf("share_c3 %b in low half of cycle %0d", share_c3, cycle));
         if (samp !== (cycle == 0)) fail($sformatf("samp %b in low half of cycle %0d", samp, cycle));
+        if (valid !== last) fail($sformatf("valid %b in low half of cycle %0d", valid, cycle));
         #12.5;
     endtask
 
     // Convert one sample and check the frame
-    task automatic convert(input real value, input logic test);
+    task automatic convert(input real value, input logic test, input logic next_test);
         logic [7:0] trial, expected;
         logic       decision;
         integer     cycle;
         level = value;
-        test_mode = test;
+        next_mode = next_test;
         expected = value < 0.0 ? 8'd0 : value >= 255.0 ? 8'd255 : 8'($rtoi(value));
         comp_pulses = 0;
         top_pulses = 0;
@@ -78,19 +95,17 @@ module sar_control_tb;
             check_cycle(cycle, test, trial);
             if (cycle >= 1 && cycle <= 8) begin
                 decision = value >= trial;
-                #0.1;
-                if (dec_out !== decision) fail($sformatf("dec_out %b after cycle %0d", dec_out, cycle));
+                last_decision = decision;
                 trial[8 - cycle] = decision;
                 if (cycle < 8) trial[7 - cycle] = 1'b1;
-                #(-0.1 + 0.1);
             end
         end
         if (code !== expected) fail($sformatf("code %0d, expected %0d for %f", code, expected, value));
-        if (dac !== 8'd0 && samp !== 1'b1) fail("frame did not return to S");
         if (comp_pulses != 8) fail($sformatf("%0d comp_clk pulses", comp_pulses));
         if (top_pulses != 1) fail($sformatf("%0d share_top pulses", top_pulses));
         if (c3_pulses != (test ? 0 : 1)) fail($sformatf("%0d share_c3 pulses", c3_pulses));
-        $display("%s input %7.2f code %3d valid %b", test ? "test" : "shape", value, code, valid);
+        last_code = expected;
+        $display("%s mode, input %6.2f LSB, code %3d", test ? "test" : "noise-shaping", value, code);
         frames++;
     endtask
 
@@ -98,8 +113,10 @@ module sar_control_tb;
 
     initial begin
         // Hold reset over a few clocks
+        rst_n = 1'b0;
         #1;
-        if ($isunknown({samp, dac, comp_clk, share_top, share_c3, hold, code, valid, dec_out}))
+        watching = 1'b1;
+        if (unknown({samp, dac, comp_clk, share_top, share_c3, hold, code, valid, dec_out}))
             fail("unknown output in reset");
         if ({samp, dac, comp_clk, share_top, share_c3, hold, code, valid, dec_out} !== '0)
             fail("output not zero in reset");
@@ -111,11 +128,9 @@ module sar_control_tb;
         @(posedge clk);
 
         // Convert in noise-shaping mode, then in test mode
-        foreach (inputs[i]) convert(inputs[i], 1'b0);
-        test_mode = 1'b1;
-        foreach (inputs[i]) convert(inputs[i], 1'b1);
-        test_mode = 1'b0;
-        convert(99.0, 1'b0);
+        foreach (inputs[i]) convert(inputs[i], 1'b0, i == 7);
+        foreach (inputs[i]) convert(inputs[i], 1'b1, i != 7);
+        convert(99.0, 1'b0, 1'b0);
 
         // Reset in the middle of a frame
         #130;
@@ -126,10 +141,12 @@ module sar_control_tb;
         @(negedge clk);
         @(negedge clk);
         rst_n = 1'b1;
+        last_decision = 1'b0;
+        last_code = 8'd0;
         @(posedge clk);
-        convert(12.0, 1'b0);
+        convert(12.0, 1'b0, 1'b0);
 
-        $display("frames = %0d", frames);
+        $display("converted %0d frames", frames);
         $display("failures = %0d", failures);
         $finish;
     end

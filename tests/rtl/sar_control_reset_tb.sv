@@ -1,0 +1,74 @@
+// SAR control reset test
+`timescale 1ns / 1ps
+
+module sar_control_reset_tb;
+
+    logic       clk;
+    logic       rst_n;
+    logic       test_mode;
+    logic       dec;
+    logic       samp, comp_clk, share_top, share_c3, hold, valid, dec_out;
+    logic [7:0] dac, code;
+    logic       running = 1'b0;
+
+    integer unknown_outputs = 0;
+    integer checks = 0;
+
+    sar_control dut (.*);
+
+    always #25 if (running) clk = ~clk;
+
+    // Count every output bit that is x or z
+    task automatic sample(input string where);
+        logic [22:0] outputs;
+        integer      count;
+        outputs = {samp, dac, comp_clk, share_top, share_c3, hold, code, valid, dec_out};
+        count = 0;
+        foreach (outputs[i]) if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) count++;
+        if (count > 0) $display("FAIL at %0.1f ns: %0d unknown outputs %s", $realtime, count, where);
+        unknown_outputs += count;
+        checks++;
+    endtask
+
+    initial begin
+        // Assert reset with every other input unknown
+        rst_n = 1'b0;
+        #1 sample("in reset before any clock");
+        clk = 1'b0;
+        #1 sample("in reset, clock low");
+        clk = 1'b1;
+        #1 sample("in reset, clock high");
+
+        // Run the clock in reset with unknown decision and mode
+        clk = 1'b0;
+        running = 1'b1;
+        repeat (4) begin
+            @(posedge clk) #12.5 sample("in reset, high half");
+            #25 sample("in reset, low half");
+        end
+
+        // Release reset in a low half and convert with known inputs
+        test_mode = 1'b0;
+        dec = 1'b0;
+        @(negedge clk) #5 rst_n = 1'b1;
+        repeat (30) begin
+            @(posedge clk) #12.5 sample("running, high half");
+            dec = ~dec;
+            #25 sample("running, low half");
+        end
+
+        // Reset again in a bit cycle with the decision unknown
+        dec = 1'bx;
+        #7 rst_n = 1'b0;
+        #1 sample("after reset in a frame");
+        repeat (3) begin
+            @(posedge clk) #12.5 sample("in second reset, high half");
+            #25 sample("in second reset, low half");
+        end
+
+        $display("sampled the outputs %0d times", checks);
+        $display("unknown_outputs = %0d", unknown_outputs);
+        $finish;
+    end
+
+endmodule

@@ -1,9 +1,67 @@
 # Colshape
 
-Colshape is an 8-bit fully passive noise-shaping SAR ADC for SKY130, built for one I or Q channel of a low-power radio receiver's baseband. It converts at 2 MS/s from a 20 MHz clock and, decimated by 32 over a 31.25 kHz channel, aims at about 10 bits in tens of microwatts. A test mode brings out the comparator's raw decisions.
+Colshape is an 8-bit fully passive noise-shaping SAR ADC for SKY130, made for one I or Q channel of a low-power radio receiver's baseband. It samples a differential input of up to 1.8 Vpp at 2 MS/s from a 20 MHz clock, ten cycles a sample. After the last bit the residue left on the CDAC is shared onto a small capacitor and then onto an integrating capacitor, and the integrator voltage enters the comparator through a second input pair 15 times the main pair. This shapes quantization, comparator and DAC noise with a first-order loop whose zero comes from a capacitor ratio and whose gain comes from a transistor ratio, so the loop needs no amplifier and no bias current. Decimated by 32 over a 31.25 kHz channel it aims at about 10 bits in tens of microwatts. A test mode holds the integrator in reset and brings out the comparator's raw decisions.
 
-The design is being built. The block diagram, the results table and the set-up follow with the first whole converter.
+## Block diagram
 
-## Tools
+```
+ vinp ─┐                      vs_p/n, samp_late, samp_top
+ vinn ─┴─► sampler ───────────────────────────► cdac p, cdac n (8-bit split)
+             │  vcm (divider from vrefp, vrefn)        │ top_p/n
+             │                                         ▼
+             │            ┌──────────────────── nscore ──────────────────┐
+             └──── vcm ──►│ integrator (C2 = C1/8, C3 = 9 C2) ─ c3_p/n ─► │
+                          │ comparator, main pair 1 : integrator pair 15  ├─► srlatch ─► dec
+                          └───────────────────────────────────────────────┘
+ clk, rst_n, test_mode, dec ─► sar_control (SystemVerilog in d_cosim)
+     ─► samp, dac[7:0], comp_clk, share_top, share_c3, hold to the blocks
+     ─► code[7:0], valid, dec_out to the pins
+```
 
-The project needs `signoff`, the sign-off command on this machine. Only a run whose last line is SIGNOFF PASS is signed off.
+| Block | Source | Contents |
+|---|---|---|
+| sampler | cells/sampler.sch | Input transmission gates, top-plate switches, vcm divider with MIM decoupling, delayed bottom-plate phase samp_late |
+| cdac | cells/cdac.sch | One side of the 4 + 4 split array of 50 fF cap_mim_m3_1 units, bridge capacitor, break-before-make bit cells |
+| integrator | cells/integrator.sch | C2 and C3 per side, switches ns1, ns2, r2 and r3, one non-overlap generator |
+| comparator | cells/comparator.sch | StrongARM with the main pair and the integrator pair in identical unit fingers |
+| nscore | cells/nscore.sch | Comparator with integrator and estimated wire loads, the core to be drawn |
+| srlatch | cells/srlatch.sch | NAND latch that holds each decision |
+| colshape | adc/colshape.spice | The converter top, with the logic in d_cosim behind XSPICE bridges |
+| sar_control | rtl/sar_control.sv | Frame counter, SAR register, noise-shaping phases, test mode, code and valid |
+
+## Ports
+
+| Port | Direction | Range | Function |
+|---|---|---|---|
+| vinp, vinn | analog in | 0.45 to 1.35 V each, common mode 0.9 V | Differential input, 1.8 Vpp full scale, from a 1 kOhm source |
+| vrefp, vrefn | reference | 1.35 V, 0.45 V | CDAC references |
+| vdda | supply | 1.71 to 1.89 V | Sampler drivers, comparator, SR latch |
+| vddd | supply | 1.71 to 1.89 V | Logic and the switch drivers of the CDAC and the integrator |
+| vss | ground | 0 V | Common ground |
+| clk | in | 20 MHz | Conversion clock, ten cycles per sample |
+| rst_n | in | active low | Asynchronous reset |
+| test_mode | in | 0 or 1 | 1 holds the integrator in reset, so the loop is a plain SAR |
+| code[7:0] | out | offset binary | Result of the last sample, zero input on the 127/128 threshold |
+| valid | out | one cycle high | Marks a new code, once per sample |
+| dec_out | out | one bit per cycle | Comparator decision of each bit cycle |
+
+A code step is 1.8 V/256 of differential input, and the ideal code of an input vd is floor(128 + vd/LSB), clipped to 0 to 255.
+
+## Results
+
+RESULTS_TABLE
+
+## Set-up
+
+You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with its d_cosim and Icarus support, xschem, Icarus Verilog and Python 3 with numpy, scipy and pytest. The project also needs `signoff`, the sign-off command installed on this machine. It judges every bench against the limits in signoff/colshape.limits.toml, and only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failures that are all listed in signoff/pending.
+
+```
+make sim
+make test
+```
+
+`make sim` builds every netlist and the logic, runs the whole converter in noise-shaping mode on an in-band sine at the typical corner, and prints the codes, their 8-sample averages against the ideal code, and the analog power. `make test` runs pytest and `signoff run` on every configuration in signoff/, and prints the pending list. CI runs `make test` through .ci/run.
+
+## Open items
+
+signoff/pending lists every row, block and planted fault that is not met or not built yet, each with its reason and best figure. doc/design_review.rst keeps the review of the plan, and doc/failures/ keeps a short note on each design failure met so far.
