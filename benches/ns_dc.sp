@@ -12,7 +12,10 @@ vsinn sinn 0 pwl(0 {vcmin - level} 5.62u {vcmin - level} 5.621u {vcmin + level})
 
 .save v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(valid) v(sinp) v(sinn)
 
-.tran 0.2n 11.2u
+* tighten the tolerance, because a decision flipped by integration error moves C3 and every later code
+* KLU gives the same codes as the default solver in about two thirds of the time.
+.option reltol=1e-5 klu
+.tran 0.1n 11.2u
 
 .control
 run

@@ -12,8 +12,12 @@ vsinn sinn 0 sin({vcmin} {-amplitude} 25k 0)
 .save v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(valid)
 + v(sinp) v(sinn) v(vdda) v(refp_source) v(refn_source) i(vdda) i(vrefp_source) i(vrefn_source)
 
+* tighten the tolerance, because a decision flipped by integration error moves C3 and every later code
+* KLU gives the same codes as the default solver in about two thirds of the time.
+.option reltol=1e-5 klu
+
 * reset, three warm-up samples and 40 samples
-.tran 0.2n 22.2u
+.tran 0.1n 22.2u
 
 .control
 run

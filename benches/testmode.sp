@@ -20,6 +20,10 @@ vsinn sinn 0 pwl(
 
 .save v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(valid) v(sinp) v(sinn)
 
+* tighten the tolerance, at the default the integration error decides near-balance comparisons
+* At ss_cold a tenth of this tolerance with half the step leaves every code unchanged. KLU gives
+* the same codes as the default solver in about half the time.
+.option reltol=1e-4 klu
 .tran 0.2n 6.15u
 
 .control

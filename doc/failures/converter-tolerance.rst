@@ -1,0 +1,19 @@
+Whole-converter codes set by the simulator tolerance
+====================================================
+
+The testmode, ns_dc and ns_sine decks ran at ngspice's default ``reltol`` of 1e-3. In the CI run
+of main at 37811c1 the testmode deck converted the held input of ideal code 13 as 13, 13, 13, 10
+and 21 in five frames at ss_cold, and the input of code 242 as 237. Near a balance the integration
+error on the comparator's integration nodes decides the comparison, as the decision bench had
+shown for 1 mV inputs.
+
+With ``reltol=1e-4`` and a 0.2 ns step, ``signoff sim`` of testmode converted all twelve frames
+exactly at tt, ss_cold and ff_hot. At ss_cold, ``reltol=1e-5`` with a 0.1 ns step left all twelve
+codes unchanged, so testmode keeps 1e-4.
+
+The noise-shaping decks need more. ns_dc at ff_hot at ``reltol=1e-4`` and 0.2 ns against
+``reltol=1e-5`` and 0.1 ns changed 9 of its 22 codes and moved the row's figure from 0.232 to
+0.357 LSB. A decision flipped by integration error changes the charge on C3 and with it every code
+that follows, so one flip reaches the rest of the run. ns_dc and ns_sine now run at ``reltol=1e-5``
+with a 0.1 ns step. The check of that setting against ``reltol=1e-6`` with a 0.05 ns step on ns_dc
+at ff_hot is recorded in signoff/pending until it has shown no code change.

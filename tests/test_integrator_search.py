@@ -1,0 +1,112 @@
+"""Integrator bench search on a circuit with a known balance."""
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+BENCH = Path(__file__).resolve().parent.parent / "benches" / "integrator.sp"
+RESIDUE = 10 * 1.8 / 256
+V3 = 6e-3
+
+# Stand-in with the bench's node names. The comparator's integration nodes fall at rates
+# that differ by the input error e = (top_n - top_p) - pair_ratio * (c3_p - c3_n) - offset,
+# so each balance is pair_ratio * v3 + offset, the first sharing keeps 8/9 of the residue,
+# the frame keeps 0.9 of C3, and a firing kicks C3's common mode down by 10 mV.
+STAND_IN = """Integrator search stand-in
+.param res={residue}
+.param xa=0
+.param xb=0
+.param pair={pair_ratio}
+.param voff={offset}
+.param level={v3}
+
+vdda vdda 0 1.8
+vd d 0 pwl(0 0 50n 0 50.1n {{-res}} 150n {{-res}} 150.1n {{xa}} 250n {{xa}} 250.1n {{res}} 500n {{res}}
++ 500.1n {{xb}} 600n {{xb}} 600.1n 0)
+btp top_p 0 v=0.9 - v(d)/2
+btn top_n 0 v=0.9 + v(d)/2
+vclk clk 0 {clock}
+xcore d clk vdda core
+
+.subckt core d clk vdda
+vc3 v3 0 pwl(0 0 150n 0 150.1n {{level}} 275n {{level}} 275.1n 0 500n 0 500.1n {{-level}} 1000n {{-level}} 1000.1n {{-0.9*level}})
+vcm cm 0 pwl(0 0.9 225n 0.9 225.1n 0.89)
+bc3p c3_p 0 v=v(cm) + v(v3)/2
+bc3n c3_n 0 v=v(cm) - v(v3)/2
+xint int
+xcomp d v3 clk vdda comp
+.ends
+
+.subckt int
+vc2 c2 0 pwl(0 0 100n 0 100.1n {{8/9*res}} 150n {{8/9*res}} 150.1n 0 450n 0 450.1n {{-8/9*res}}
++ 500n {{-8/9*res}} 500.1n 0)
+bc2p c2_p 0 v=0.9 + v(c2)/2
+bc2n c2_n 0 v=0.9 - v(c2)/2
+.ends
+
+.subckt comp d v3 clk vdda
+cxp xp 0 1p
+cxn xn 0 1p
+bxp xp 0 i=v(clk) > 0.9 ? 20u * (1 - 2 * (v(d) - pair * v(v3) - voff)) : -1m * (v(vdda) - v(xp))
+bxn xn 0 i=v(clk) > 0.9 ? 20u * (1 + 2 * (v(d) - pair * v(v3) - voff)) : -1m * (v(vdda) - v(xn))
+.ends
+
+{control}
+.end
+"""
+
+
+def control_block():
+    """The bench's own .control section, unchanged."""
+    text = BENCH.read_text()
+    match = re.search(r"^\.control$.*?^\.endc$", text, re.M | re.S)
+    if not match:
+        raise ValueError(f"{BENCH} has no .control section")
+    return match.group(0)
+
+
+FIRING = "pwl(0 0 225n 0 225.1n 1.8 250n 1.8 250.1n 0 575n 0 575.1n 1.8 600n 1.8 600.1n 0)"
+
+
+def run_search(tmp_path, pair_ratio=14.0, offset=0.02, clock=FIRING):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    deck = tmp_path / "search.sp"
+    deck.write_text(STAND_IN.format(residue=RESIDUE, pair_ratio=pair_ratio, offset=offset, v3=V3,
+                                    clock=clock,
+                                    control=control_block()))
+    print(f"running the integrator search on a stand-in, pair ratio {pair_ratio}, offset {offset} V")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True,
+                            text=True, timeout=300)
+    figures = {name: float(value) for name, value in
+               re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", result.stdout, re.M)}
+    return result.returncode, figures, result.stdout
+
+
+@pytest.mark.parametrize("pair_ratio, offset", [(14.0, 0.02), (10.0, -0.04), (16.5, 0.09)])
+def test_search_finds_a_known_balance(tmp_path, pair_ratio, offset):
+    code, figures, log = run_search(tmp_path, pair_ratio, offset)
+    assert code == 0, log[-2000:]
+    assert figures["pair_ratio"] == pytest.approx(pair_ratio, rel=2e-3)
+    assert figures["offset_mv"] == pytest.approx(offset * 1e3, abs=0.1)
+    assert figures["share_loss"] == pytest.approx(8 / 9, rel=1e-3)
+    assert figures["gain"] == pytest.approx(pair_ratio * 8 / 9, rel=3e-3)
+    assert figures["ntf_zero"] == pytest.approx(0.9, rel=1e-3)
+    assert figures["kickback_mv"] == pytest.approx(10, rel=1e-2)
+    assert figures["search_step_uv"] < 200
+
+
+def test_balance_outside_the_bracket_fails(tmp_path):
+    code, figures, log = run_search(tmp_path, offset=0.5)
+    assert code != 0
+    assert "gain" not in figures
+    assert "outside its bracket" in log
+
+
+def test_comparator_that_never_fires_fails(tmp_path):
+    code, figures, log = run_search(tmp_path, clock="0")
+    assert code != 0
+    assert "gain" not in figures
+    assert "did not fire" in log
