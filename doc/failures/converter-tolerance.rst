@@ -20,6 +20,6 @@ unchanged. ns_sine at tt gave the same 43 codes at ``reltol=1e-5`` as at 1e-4, a
 1e-6 stays in signoff/pending until it has run.
 
 KLU converts the same codes as the default sparse solver in the whole-converter decks (testmode at
-tt, ns_dc at tt) in half to two thirds of the CPU time, so those decks select it. The integrator
+tt, ns_dc at tt, ss_cold and ff_hot) in half to two thirds of the CPU time, so those decks select it. The integrator
 deck does not, because with KLU its first pass had not finished after 9.6 CPU-minutes against
 about 3 for the whole search with the sparse solver.

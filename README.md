@@ -49,7 +49,26 @@ A code step is 1.8 V/256 of differential input, and the ideal code of an input v
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from the CI run of commit 46dcd8e on a clean clone (`bash .ci/run`, which calls `signoff run signoff/colshape.toml`). Every block was simulated from its schematic netlist with its estimated wire loads. None comes from an extracted layout, because the core is not drawn yet, and none from the model, which is not built yet. Rows that are missed or not built stand in signoff/pending.
+
+| Row | Limit | tt | ss_cold | ff_hot | Bench | Source |
+|---|---|---|---|---|---|---|
+| ns_function_typical, LSB rms | at most 0.5 | 0.271 | | | ns_sine | schematic |
+| analog_power, uW | at most 30 (stretch 15) | 12.92 | | | ns_sine | schematic |
+| ns_function, LSB | at most 0.5 | 0.107 | 0.018 | 0.357 | ns_dc | schematic |
+| testmode_error, LSB | at most 1 | 0 | 0 | 0 | testmode | schematic |
+| testmode_offset, LSB | reported | 0 | 0 | 0 | testmode | schematic |
+| decision_time, ns | at most 10 | 0.64 | 0.90 | 0.50 | decision | schematic |
+| lsb_array_weight, % | -1 to 1 | 0.126 | 0.200 | 0.065 | cdac | schematic |
+| integrator_gain, 5 samples | 10.5 to 16 | 11.81 to 13.93 | 1.84 to 2.59, missed | 11.89 to 13.73 | integrator | schematic |
+| ntf_zero | 0.88 to 0.92 | 0.902 | 0.985, missed | 0.902 | integrator | schematic |
+| logic_bench, failures | 0 | 0 | | | logic | RTL in Icarus |
+| logic_reset, unknown outputs | 0 | 0 | | | logic_reset | RTL in Icarus |
+| sndr, dB | at least 62 | not built | | | model | |
+| model_agreement, LSB rms | at most 0.3 | not built | | | agreement | |
+| logic slack and routing | no negative slack, no violation | not built | | | flow | |
+
+The same run printed a full-scale weight sum of 255.96, 255.98 and 255.94 units at tt, ss_cold and ff_hot (cdac bench), and a comparator energy of 0.27, 0.23 and 0.33 pJ per decision at 1 mV (decision bench). The integrator's gain is missed at ss_cold because its standard-threshold switches barely conduct at mid-rail at 1.71 V and -40 C, so the first sharing keeps 0.14 to 0.19 of the residue instead of 8/9.
 
 ## Set-up
 
