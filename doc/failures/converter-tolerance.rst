@@ -16,10 +16,10 @@ The noise-shaping decks need more. ns_dc at ff_hot at ``reltol=1e-4`` and 0.2 ns
 0.357 LSB. A decision flipped by integration error changes the charge on C3 and with it every code
 that follows, so one flip reaches the rest of the run. ns_dc and ns_sine now run at ``reltol=1e-5``
 with a 0.1 ns step. On ns_dc at ff_hot, ``reltol=1e-6`` with a 0.05 ns step left all 22 codes
-unchanged. ns_sine at tt gave the same 43 codes at ``reltol=1e-5`` as at 1e-4, and its check at
-1e-6 stays in signoff/pending until it has run.
+unchanged. ns_sine at tt, compared with the CI run of 46dcd8e, kept all 44 of its codes at
+``reltol=1e-6`` with a 0.05 ns step, which took 71 CPU-minutes against 36.
 
-KLU converts the same codes as the default sparse solver in the whole-converter decks (testmode at
-tt, ns_dc at tt, ss_cold and ff_hot) in half to two thirds of the CPU time, so those decks select it. The integrator
-deck does not, because with KLU its first pass had not finished after 9.6 CPU-minutes against
+KLU converts the same codes as the default sparse solver in the whole-converter decks (testmode
+at tt, ns_dc at tt, ss_cold and ff_hot) in half to two thirds of the CPU time, so those decks select
+it. The integrator deck does not, because with KLU its first pass had not finished after 9.6 CPU-minutes against
 about 3 for the whole search with the sparse solver.
