@@ -1,7 +1,7 @@
 Whole-converter codes set by the simulator tolerance
 ====================================================
 
-The testmode, ns_dc and ns_sine decks ran at ngspice's default ``reltol`` of 1e-3. In the CI run
+The testmode, ns_dc and ns_sine decks ran at ngspice's default ``reltol`` of 1e-3. In a full run
 of main at 37811c1 the testmode deck converted the held input of ideal code 13 as 13, 13, 13, 10
 and 21 in five frames at ss_cold, and the input of code 242 as 237. Near a balance the integration
 error on the comparator's integration nodes decides the comparison, as the decision bench had
