@@ -7,9 +7,10 @@ and 21 in five frames at ss_cold, and the input of code 242 as 237. Near a balan
 error on the comparator's integration nodes decides the comparison, as the decision bench had
 shown for 1 mV inputs.
 
-With ``reltol=1e-4`` and a 0.2 ns step, ``signoff sim`` of testmode converted all twelve frames
-exactly at tt, ss_cold and ff_hot. At ss_cold, ``reltol=1e-5`` with a 0.1 ns step left all twelve
-codes unchanged, so testmode keeps 1e-4.
+Every run below simulated each block from its schematic. With ``reltol=1e-4`` and a 0.2 ns step,
+``signoff sim`` of testmode converted all twelve frames
+exactly at tt, ss_cold and ff_hot. At ss_cold, ``reltol=1e-5`` with a 0.1 ns step left all
+twelve codes unchanged, so testmode keeps 1e-4.
 
 The noise-shaping decks need more. ns_dc at ff_hot at ``reltol=1e-4`` and 0.2 ns against
 ``reltol=1e-5`` and 0.1 ns changed 9 of its 22 codes and moved the row's figure from 0.232 to
@@ -21,5 +22,5 @@ unchanged. ns_sine at tt, compared with the CI run of 46dcd8e, kept all 44 of it
 
 KLU converts the same codes as the default sparse solver in the whole-converter decks (testmode
 at tt, ns_dc at tt, ss_cold and ff_hot) in half to two thirds of the CPU time, so those decks select
-it. The integrator deck does not, because with KLU its first pass had not finished after 9.6 CPU-minutes against
-about 3 for the whole search with the sparse solver.
+it. The integrator deck does not, because with KLU its first pass had not finished after
+9.6 CPU-minutes against about 3 for the whole search with the sparse solver.
