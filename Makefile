@@ -10,9 +10,9 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 
-.PHONY: all netlists rtl sim test pytest signoff clean
+.PHONY: all netlists gds rtl sim test pytest signoff clean
 
-all: netlists rtl
+all: netlists rtl gds
 
 netlists: $(NETLISTS)
 
@@ -23,6 +23,17 @@ build/netlist/%.spice: cells/%.sch $(SCHEMATICS) cells/xschemrc
 	  --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -n -s -q -x -o build/netlist -N $*.spice $< > build/netlist/$*.log 2>&1
 	$(PYTHON) benches/check_netlist.py $@ $*
+
+gds: build/gds/nscore.gds
+
+# draw the core in Magic
+build/gds/nscore.gds: layout/nscore.tcl
+	@mkdir -p build/gds
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	  layout/nscore.tcl < /dev/null > build/gds/nscore.log 2>&1
+	@grep '^nscore:' build/gds/nscore.log || true
+	@test -f $@ || (tail -20 build/gds/nscore.log; exit 1)
 
 rtl: build/rtl/sar_control.vvp build/rtl/sar_control_tb.vvp build/rtl/sar_control_reset_tb.vvp
 

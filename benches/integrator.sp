@@ -9,53 +9,59 @@ crp vrefp 0 10p
 vrn vrefn_src 0 {vrefn}
 rrn vrefn_src vrefn 10
 crn vrefn 0 10p
-vcm vcm_src 0 {vcmin}
-rcm vcm_src vcm 10k
-* sampler decoupling, estimate
-ccm vcm 0 2p
 
-* residue 10 LSB and the balance points under trial, top_n - top_p
+* residue 10 LSB and the inputs under trial, vinp - vinn
 .param res={10*1.8/256}
 .param xa=0
 .param xb=0
 
-* top-plate drive, open from the last bit to the end of each sharing
-vdp vdp 0 pwl(0 0 50n 0 50.1n {-res} 150n {-res} 150.1n {xa} 250n {xa} 250.1n {res} 500n {res} 500.1n {xb} 600n {xb} 600.1n 0)
-btp src_p 0 v={vcmin} - v(vdp)/2
-btn src_n 0 v={vcmin} + v(vdp)/2
-rtp src_p drv_p 1k
-rtn src_n drv_n 1k
-vtsw topsw 0 pwl(0 {vdd} 98n {vdd} 98.1n 0 151n 0 151.1n {vdd} 448n {vdd} 448.1n 0 501n 0 501.1n {vdd} 948n {vdd} 948.1n 0)
-btsw topsw_n 0 v={vdd} - v(topsw)
-* low-threshold drive switch, a standard one passes too little of a mid-rail residue at ss_cold
-xswpn top_p topsw drv_p 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xswpp top_p topsw_n drv_p vdda sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xswnn top_n topsw drv_n 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xswnp top_n topsw_n drv_n vdda sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* sampled inputs, each held through its sampling phase, from a 1 kOhm source
+vin vin 0 pwl(0 {-res} 60n {-res} 60.1n {xa} 300n {xa} 300.1n {res} 410n {res} 410.1n {xb} 560n {xb} 560.1n 0
++ 1150n 0 1150.1n {-res} 1260n {-res} 1260.1n 0)
+bip src_p 0 v={vcmin} + v(vin)/2
+bin src_n 0 v={vcmin} - v(vin)/2
+rip src_p vinp 1k
+rin src_n vinn 1k
 
-* CDAC sides at code 128 after one sampling phase at vcm
-vsmp samp_src 0 pwl(0 {vdd} 50n {vdd} 50.1n 0)
-rsl samp_src samp_late 200
-rst samp_src samp_top 200
+* sampling phases: residue, trial, cleared, residue, trial, then in the first pass the zero frames
+vsmp samp_src 0 pwl(0 {vdd} 50n {vdd} 50.1n 0 125n 0 125.1n {vdd} 175n {vdd} 175.1n 0 350n 0 350.1n {vdd} 400n {vdd}
++ 400.1n 0 475n 0 475.1n {vdd} 525n {vdd} 525.1n 0 575n 0 575.1n {vdd} 625n {vdd} 625.1n 0
++ 1150n 0 1150.1n {vdd} 1200n {vdd} 1200.1n 0 1300n 0 1300.1n {vdd} 1350n {vdd} 1350.1n 0)
+rsmp samp_src samp 200
+
+* CDAC sides at code 128, the bits held at their code throughout
 vbit1 one_src 0 {vdd}
 rone one_src one 200
 vbit0 zero_src 0 0
 rzero zero_src zero 200
-rvsp vcm vs_p 1k
-rvsn vcm vs_n 1k
+xsampler vinp vinn vrefp vrefn samp vs_p vs_n top_p top_n vcm samp_top samp_late vdda 0 sampler
 xcdp vs_p top_p one zero zero zero zero zero zero zero samp_late samp_top vrefp vrefn vcm vddd 0 cdac
 xcdn vs_n top_n one zero zero zero zero zero zero zero samp_late samp_top vrefn vrefp vcm vddd 0 cdac
 
-* integrator phases and comparator clock on one 50 ns grid
-* +R shared at 100 ns and fired on at 225 ns, C3 cleared, -R shared at 450 ns and fired on at 575 ns.
-* The zero-residue sharing at 950 ns closes a 500 ns frame with eight firings on C3.
-vshtop st_src 0 pwl(0 0 100n 0 100.1n {vdd} 125n {vdd} 125.1n 0 450n 0 450.1n {vdd} 475n {vdd} 475.1n 0 950n 0 950.1n {vdd} 975n {vdd} 975.1n 0)
+* integrator phases and comparator clock on one 25 ns grid
+* +R shared at 75 ns and fired on at 200 ns, C3 cleared, -R shared at 425 ns and fired on at 550 ns.
+* The first pass goes on with a zero frame on the -R residue (seven more firings, zero shared at
+* 975 ns), clears C3, and runs the same frame on a +R residue shared at 1225 ns.
+vshtop st_src 0 pwl(0 0 75n 0 75.1n {vdd} 100n {vdd} 100.1n 0 425n 0 425.1n {vdd} 450n {vdd} 450.1n 0
++ 975n 0 975.1n {vdd} 1000n {vdd} 1000.1n 0 1225n 0 1225.1n {vdd} 1250n {vdd} 1250.1n 0
++ 1750n 0 1750.1n {vdd} 1775n {vdd} 1775.1n 0)
 rshtop st_src share_top 200
-vshc3 sc_src 0 pwl(0 0 125n 0 125.1n {vdd} 150n {vdd} 150.1n 0 475n 0 475.1n {vdd} 500n {vdd} 500.1n 0 975n 0 975.1n {vdd} 1000n {vdd} 1000.1n 0)
+vshc3 sc_src 0 pwl(0 0 100n 0 100.1n {vdd} 125n {vdd} 125.1n 0 450n 0 450.1n {vdd} 475n {vdd} 475.1n 0
++ 1000n 0 1000.1n {vdd} 1025n {vdd} 1025.1n 0 1250n 0 1250.1n {vdd} 1275n {vdd} 1275.1n 0
++ 1775n 0 1775.1n {vdd} 1800n {vdd} 1800.1n 0)
 rshc3 sc_src share_c3 200
-vhold hold_src 0 pwl(0 {vdd} 50n {vdd} 50.1n 0 275n 0 275.1n {vdd} 425n {vdd} 425.1n 0)
+vhold hold_src 0 pwl(0 {vdd} 50n {vdd} 50.1n 0 250n 0 250.1n {vdd} 350n {vdd} 350.1n 0
++ 1050n 0 1050.1n {vdd} 1150n {vdd} 1150.1n 0)
 rhold hold_src hold 200
-vclk clk_src 0 pwl(0 0 225n 0 225.1n {vdd} 250n {vdd} 250.1n 0 575n 0 575.1n {vdd} 600n {vdd} 600.1n 0 625n 0 625.1n {vdd} 650n {vdd} 650.1n 0 675n 0 675.1n {vdd} 700n {vdd} 700.1n 0 725n 0 725.1n {vdd} 750n {vdd} 750.1n 0 775n 0 775.1n {vdd} 800n {vdd} 800.1n 0 825n 0 825.1n {vdd} 850n {vdd} 850.1n 0 875n 0 875.1n {vdd} 900n {vdd} 900.1n 0 925n 0 925.1n {vdd} 950n {vdd} 950.1n 0)
+vclk clk_src 0 pwl(0 0 200n 0 200.1n {vdd} 225n {vdd} 225.1n 0 550n 0 550.1n {vdd} 575n {vdd} 575.1n 0
++ 650n 0 650.1n {vdd} 675n {vdd} 675.1n 0 700n 0 700.1n {vdd} 725n {vdd} 725.1n 0
++ 750n 0 750.1n {vdd} 775n {vdd} 775.1n 0 800n 0 800.1n {vdd} 825n {vdd} 825.1n 0
++ 850n 0 850.1n {vdd} 875n {vdd} 875.1n 0 900n 0 900.1n {vdd} 925n {vdd} 925.1n 0
++ 950n 0 950.1n {vdd} 975n {vdd} 975.1n 0
++ 1375n 0 1375.1n {vdd} 1400n {vdd} 1400.1n 0 1425n 0 1425.1n {vdd} 1450n {vdd} 1450.1n 0
++ 1475n 0 1475.1n {vdd} 1500n {vdd} 1500.1n 0 1525n 0 1525.1n {vdd} 1550n {vdd} 1550.1n 0
++ 1575n 0 1575.1n {vdd} 1600n {vdd} 1600.1n 0 1625n 0 1625.1n {vdd} 1650n {vdd} 1650.1n 0
++ 1675n 0 1675.1n {vdd} 1700n {vdd} 1700.1n 0 1725n 0 1725.1n {vdd} 1750n {vdd} 1750.1n 0)
 rclk clk_src comp_clk 200
 
 * device under test and its SR latch load
@@ -66,13 +72,17 @@ xlatch outn outp q q_n vdda 0 srlatch
 .option reltol=1e-5
 
 .control
-save v(vdda) v(top_p) v(top_n) v(xcore.c3_p) v(xcore.c3_n) v(xcore.xint.c2_p) v(xcore.xint.c2_n) v(xcore.xcomp.xp) v(xcore.xcomp.xn)
+save v(vdda) v(vcm) v(top_p) v(top_n) v(xcore.c3_p) v(xcore.c3_n) v(xcore.xint.c2_p) v(xcore.xint.c2_n) v(xcore.xcomp.xp) v(xcore.xcomp.xn)
 
-* bracket each balance, top_n - top_p, wide enough for 3 sigma of offset
-let lo_a = -0.3
-let hi_a = 0.4
-let lo_b = -0.4
-let hi_b = 0.3
+* bracket each balance in sampled input, wide enough for 3 sigma of offset
+let lo_a = -0.35
+let hi_a = 0.45
+let lo_b = -0.45
+let hi_b = 0.35
+let t_lo_a = 0
+let t_hi_a = 0
+let t_lo_b = 0
+let t_hi_b = 0
 let f_lo_a = 0
 let f_hi_a = 0
 let f_lo_b = 0
@@ -85,8 +95,11 @@ let pass = 0
 let failed = 0
 let v3_plus = 0
 let v3_minus = 0
-let v3_start = 0
-let v3_frame = 0
+let v3_start_plus = 0
+let v3_frame_plus = 0
+let v3_start_minus = 0
+let v3_frame_minus = 0
+let vcm_low = 0
 let top_plus = 0
 let top_minus = 0
 let c2_plus = 0
@@ -97,31 +110,38 @@ let c3_eval = 0
 * search both balances by Illinois false position, a fixed number of passes
 * The imbalance is read when the integration nodes have fallen by a tenth, before the latch
 * turns on. Later, its feedback onto those nodes puts a step into the imbalance at the balance.
+* The search runs on the sampled input, and each end of a bracket keeps the top-plate difference
+* that it gave just before the firing, so the balance is found in top-plate volts.
 while pass lt 8
   alterparam xa = $&xa_now
   alterparam xb = $&xb_now
   reset
   if pass eq 0
-    tran 0.2n 1050n
+    tran 0.2n 1830n
   else
-    tran 0.2n 600n
+    tran 0.2n 580n
   end
   let early = 1.8 * v(vdda)[0]
   let cm = v(xcore.xcomp.xp) + v(xcore.xcomp.xn)
   let imb = v(xcore.xcomp.xn) - v(xcore.xcomp.xp)
+  let vbal = v(top_n) - v(top_p)
   let ta = 1e30
   let tb = 1e30
   let fa = 1e30
   let fb = 1e30
-  meas tran ta when cm=$&early fall=1 td=225n
-  meas tran tb when cm=$&early fall=1 td=575n
-  if ta lt 250e-9
+  let top_a = 1e30
+  let top_b = 1e30
+  meas tran ta when cm=$&early fall=1 td=200n
+  meas tran tb when cm=$&early fall=1 td=550n
+  if ta lt 225e-9
     meas tran fa find imb at=$&ta
   end
-  if tb lt 600e-9
+  if tb lt 575e-9
     meas tran fb find imb at=$&tb
   end
-  if abs(fa) gt 1e29 or abs(fb) gt 1e29
+  meas tran top_a find vbal at=199n
+  meas tran top_b find vbal at=549n
+  if abs(fa) gt 1e29 or abs(fb) gt 1e29 or abs(top_a) gt 1e29 or abs(top_b) gt 1e29
     echo integrator bench: the comparator did not fire in pass $&pass
     let failed = 1
     break
@@ -135,26 +155,33 @@ while pass lt 8
     let c3cm = (v(xcore.c3_p) + v(xcore.c3_n)) / 2
     let v3a = 1e30
     let v3b = 1e30
-    let v3start = 1e30
-    let v3frame = 1e30
+    let v3sp = 1e30
+    let v3fp = 1e30
+    let v3sm = 1e30
+    let v3fm = 1e30
     let topa = 1e30
     let topb = 1e30
     let c2a = 1e30
     let c2b = 1e30
     let c3rest = 1e30
     let c3eval = 1e30
-    meas tran v3a find v3 at=224n
-    meas tran v3b find v3 at=574n
-    meas tran v3start find v3 at=520n
-    meas tran v3frame find v3 at=1020n
-    meas tran topa find vtop at=99.9n
-    meas tran topb find vtop at=449.9n
-    meas tran c2a find vc2 at=124.5n
-    meas tran c2b find vc2 at=474.5n
-    meas tran c3rest find c3cm at=224n
-    meas tran c3eval find c3cm at=249n
-    let readings = abs(v3a) + abs(v3b) + abs(v3start) + abs(v3frame) + abs(topa) + abs(topb)
-    let readings = readings + abs(c2a) + abs(c2b) + abs(c3rest) + abs(c3eval)
+    let vcmlow = 1e30
+    meas tran v3a find v3 at=199n
+    meas tran v3b find v3 at=549n
+    meas tran v3sm find v3 at=490n
+    meas tran v3fm find v3 at=1040n
+    meas tran v3sp find v3 at=1290n
+    meas tran v3fp find v3 at=1815n
+    meas tran topa find vtop at=74.9n
+    meas tran topb find vtop at=424.9n
+    meas tran c2a find vc2 at=99.5n
+    meas tran c2b find vc2 at=449.5n
+    meas tran c3rest find c3cm at=199n
+    meas tran c3eval find c3cm at=224n
+    meas tran vcmlow min v(vcm) from=50n to=1830n
+    let readings = abs(v3a) + abs(v3b) + abs(v3sm) + abs(v3fm) + abs(v3sp) + abs(v3fp)
+    let readings = readings + abs(topa) + abs(topb) + abs(c2a) + abs(c2b)
+    let readings = readings + abs(c3rest) + abs(c3eval) + abs(vcmlow)
     if readings gt 1e29
       echo integrator bench: a node reading of the first pass failed
       let failed = 1
@@ -162,24 +189,31 @@ while pass lt 8
     end
     let v3_plus = v3a
     let v3_minus = v3b
-    let v3_start = v3start
-    let v3_frame = v3frame
+    let v3_start_plus = v3sp
+    let v3_frame_plus = v3fp
+    let v3_start_minus = v3sm
+    let v3_frame_minus = v3fm
     let top_plus = topa
     let top_minus = topb
     let c2_plus = c2a
     let c2_minus = c2b
     let c3_rest = c3rest
     let c3_eval = c3eval
+    let vcm_low = vcmlow
   end
 
   * keep the bracket, halving the weight of an end that stays twice
   if pass eq 0
     let f_lo_a = fa
     let f_lo_b = fb
+    let t_lo_a = top_a
+    let t_lo_b = top_b
   end
   if pass eq 1
     let f_hi_a = fa
     let f_hi_b = fb
+    let t_hi_a = top_a
+    let t_hi_b = top_b
     if f_lo_a * f_hi_a ge 0 or f_lo_b * f_hi_b ge 0
       echo integrator bench: a balance lies outside its bracket
       let failed = 1
@@ -190,6 +224,7 @@ while pass lt 8
     if fa * f_hi_a gt 0
       let hi_a = xa_now
       let f_hi_a = fa
+      let t_hi_a = top_a
       if side_a eq 1
         let f_lo_a = f_lo_a / 2
       end
@@ -197,6 +232,7 @@ while pass lt 8
     else
       let lo_a = xa_now
       let f_lo_a = fa
+      let t_lo_a = top_a
       if side_a eq -1
         let f_hi_a = f_hi_a / 2
       end
@@ -205,6 +241,7 @@ while pass lt 8
     if fb * f_hi_b gt 0
       let hi_b = xb_now
       let f_hi_b = fb
+      let t_hi_b = top_b
       if side_b eq 1
         let f_lo_b = f_lo_b / 2
       end
@@ -212,6 +249,7 @@ while pass lt 8
     else
       let lo_b = xb_now
       let f_lo_b = fb
+      let t_lo_b = top_b
       if side_b eq -1
         let f_hi_b = f_hi_b / 2
       end
@@ -239,7 +277,8 @@ end
 
 * the balance is the last false-position point, settled once it moved by less than 200 uV
 * One percent of the pair ratio is about 0.8 mV of balance, and the imbalance's numerical noise
-* at ff_hot moves the last passes by up to about 0.1 mV.
+* at ff_hot moves the last passes by up to about 0.1 mV. The top plates follow the sampled input
+* in proportion, so the same interpolation over the top-plate readings gives the balance.
 let step_a = abs(xa_now - xa_last)
 let step_b = abs(xb_now - xb_last)
 let search_step_uv = max(step_a, step_b) * 1e6
@@ -249,16 +288,16 @@ if search_step_uv gt 200
 end
 
 * pair ratio from the two balances, loss of the first sharing from node voltages
-let bala = xa_now
-let balb = xb_now
+let bala = (t_lo_a * f_hi_a - t_hi_a * f_lo_a) / (f_hi_a - f_lo_a)
+let balb = (t_lo_b * f_hi_b - t_hi_b * f_lo_b) / (f_hi_b - f_lo_b)
 let pair_ratio = (bala - balb) / (v3_plus - v3_minus)
 let share_loss = (c2_plus / top_plus + c2_minus / top_minus) / 2
 let gain = pair_ratio * share_loss
-let ntf_zero = v3_frame / v3_start
+let ntf_zero = (v3_frame_plus - v3_frame_minus) / (v3_start_plus - v3_start_minus)
 let offset_mv = (bala + balb) / 2 * 1000
 let kickback_mv = (c3_rest - c3_eval) * 1000
 print search_step_uv bala balb
-print v3_plus v3_minus
+print v3_plus v3_minus vcm_low
 print pair_ratio share_loss ntf_zero offset_mv kickback_mv
 print gain
 .endc

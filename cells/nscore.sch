@@ -40,44 +40,3 @@ C {devices/lab_pin.sym} 520 -140 0 0 {name=l17 sig_type=std_logic lab=hold}
 C {devices/lab_pin.sym} 680 -80 0 1 {name=l18 sig_type=std_logic lab=vddd}
 C {devices/lab_pin.sym} 680 -60 0 1 {name=l19 sig_type=std_logic lab=vss}
 T {C2, C3 and their switches} 540 -130 0 0 0.2 0.2 {}
-T {wire estimates} 100 -620 0 0 0.4 0.4 {}
-C {devices/capa.sym} 200 -620 0 0 {name=CWTP
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 200 -650 0 1 {name=l20 sig_type=std_logic lab=top_p}
-C {devices/lab_pin.sym} 200 -590 0 1 {name=l21 sig_type=std_logic lab=vss}
-T {wire estimate, CDAC to pair} 140 -570 0 0 0.2 0.2 {}
-C {devices/capa.sym} 600 -620 0 0 {name=CWTN
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 600 -650 0 1 {name=l22 sig_type=std_logic lab=top_n}
-C {devices/lab_pin.sym} 600 -590 0 1 {name=l23 sig_type=std_logic lab=vss}
-T {wire estimate, CDAC to pair} 540 -570 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1000 -620 0 0 {name=CWC3P
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1000 -650 0 1 {name=l24 sig_type=std_logic lab=c3_p}
-C {devices/lab_pin.sym} 1000 -590 0 1 {name=l25 sig_type=std_logic lab=vss}
-T {wire estimate, C3 array to pair} 940 -570 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1400 -620 0 0 {name=CWC3N
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1400 -650 0 1 {name=l26 sig_type=std_logic lab=c3_n}
-C {devices/lab_pin.sym} 1400 -590 0 1 {name=l27 sig_type=std_logic lab=vss}
-T {wire estimate, C3 array to pair} 1340 -570 0 0 0.2 0.2 {}
-C {devices/capa.sym} 200 -880 0 0 {name=CWCK
-m=1
-value=3f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 200 -910 0 1 {name=l28 sig_type=std_logic lab=comp_clk}
-C {devices/lab_pin.sym} 200 -850 0 1 {name=l29 sig_type=std_logic lab=vss}
-T {wire estimate, clock input} 140 -830 0 0 0.2 0.2 {}

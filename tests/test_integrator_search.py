@@ -10,10 +10,11 @@ BENCH = Path(__file__).resolve().parent.parent / "benches" / "integrator.sp"
 RESIDUE = 10 * 1.8 / 256
 V3 = 6e-3
 
-# Stand-in with the bench's node names. The comparator's integration nodes fall at rates
-# that differ by the input error e = (top_n - top_p) - pair_ratio * (c3_p - c3_n) - offset,
-# so each balance is pair_ratio * v3 + offset, the first sharing keeps 8/9 of the residue,
-# the frame keeps 0.9 of C3, and a firing kicks C3's common mode down by 10 mV.
+# Stand-in with the bench's node names. The top plates follow the sampled input by a factor
+# of 0.93, and the comparator's integration nodes fall at rates that differ by the input error
+# e = (top_n - top_p) - pair_ratio * (c3_p - c3_n) - offset, so each balance is
+# pair_ratio * v3 + offset in top-plate volts. The first sharing keeps 8/9 of the residue, each
+# frame keeps 0.9 of C3, and a firing kicks C3's common mode down by 10 mV.
 STAND_IN = """Integrator search stand-in
 .param res={residue}
 .param xa=0
@@ -21,18 +22,22 @@ STAND_IN = """Integrator search stand-in
 .param pair={pair_ratio}
 .param voff={offset}
 .param level={v3}
+.param follow=0.93
 
 vdda vdda 0 1.8
-vd d 0 pwl(0 0 50n 0 50.1n {{-res}} 150n {{-res}} 150.1n {{xa}} 250n {{xa}} 250.1n {{res}} 500n {{res}}
-+ 500.1n {{xb}} 600n {{xb}} 600.1n 0)
+vcm vcm 0 0.9
+vd d 0 pwl(0 {{-follow*res}} 150n {{-follow*res}} 150.1n {{follow*xa}} 300n {{follow*xa}} 300.1n {{follow*res}}
++ 500n {{follow*res}} 500.1n {{follow*xb}} 580n {{follow*xb}} 580.1n 0 1150n 0 1150.1n {{-follow*res}} 1300n {{-follow*res}}
++ 1300.1n 0)
 btp top_p 0 v=0.9 - v(d)/2
 btn top_n 0 v=0.9 + v(d)/2
 vclk clk 0 {clock}
 xcore d clk vdda core
 
 .subckt core d clk vdda
-vc3 v3 0 pwl(0 0 150n 0 150.1n {{level}} 275n {{level}} 275.1n 0 500n 0 500.1n {{-level}} 1000n {{-level}} 1000.1n {{-0.9*level}})
-vcm cm 0 pwl(0 0.9 225n 0.9 225.1n 0.89)
+vc3 v3 0 pwl(0 0 110n 0 110.1n {{level}} 250n {{level}} 250.1n 0 460n 0 460.1n {{-level}} 1000n {{-level}}
++ 1000.1n {{-0.9*level}} 1050n {{-0.9*level}} 1050.1n 0 1260n 0 1260.1n {{level}} 1780n {{level}} 1780.1n {{0.9*level}})
+vcm cm 0 pwl(0 0.9 200n 0.9 200.1n 0.89)
 bc3p c3_p 0 v=v(cm) + v(v3)/2
 bc3n c3_n 0 v=v(cm) - v(v3)/2
 xint int
@@ -40,8 +45,8 @@ xcomp d v3 clk vdda comp
 .ends
 
 .subckt int
-vc2 c2 0 pwl(0 0 100n 0 100.1n {{8/9*res}} 150n {{8/9*res}} 150.1n 0 450n 0 450.1n {{-8/9*res}}
-+ 500n {{-8/9*res}} 500.1n 0)
+vc2 c2 0 pwl(0 0 80n 0 80.1n {{8/9*0.93*res}} 125n {{8/9*0.93*res}} 125.1n 0 430n 0 430.1n {{-8/9*0.93*res}}
++ 475n {{-8/9*0.93*res}} 475.1n 0)
 bc2p c2_p 0 v=0.9 + v(c2)/2
 bc2n c2_n 0 v=0.9 - v(c2)/2
 .ends
@@ -67,7 +72,7 @@ def control_block():
     return match.group(0)
 
 
-FIRING = "pwl(0 0 225n 0 225.1n 1.8 250n 1.8 250.1n 0 575n 0 575.1n 1.8 600n 1.8 600.1n 0)"
+FIRING = "pwl(0 0 200n 0 200.1n 1.8 225n 1.8 225.1n 0 550n 0 550.1n 1.8 575n 1.8 575.1n 0)"
 
 
 def run_search(tmp_path, pair_ratio=14.0, offset=0.02, clock=FIRING):
