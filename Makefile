@@ -10,7 +10,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 
-.PHONY: all netlists gds rtl sim test pytest signoff clean
+.PHONY: all netlists gds rtl sim test pytest signoff tolerance clean
 
 all: netlists rtl gds
 
@@ -63,5 +63,18 @@ signoff: all
 test: all pytest signoff
 	@echo "pending items:"; cat signoff/pending
 
+# block benches at the crossing corners, outside CI
+CROSSINGS_JOBS ?= 4
+CROSSINGS_COMMIT ?= $(shell git describe --always --dirty 2>/dev/null)
+
+.PHONY: crossings
+
+crossings: all
+	$(PYTHON) crossings/run.py --jobs $(CROSSINGS_JOBS) --commit "$(CROSSINGS_COMMIT)"
+
 clean:
 	rm -rf build
+
+# compare every comparator deck at a tenth of its reltol and half its step
+tolerance: all
+	$(PYTHON) tolerance/run.py

@@ -112,14 +112,14 @@ let c3_eval = 0
 * turns on. Later, its feedback onto those nodes puts a step into the imbalance at the balance.
 * The search runs on the sampled input, and each end of a bracket keeps the top-plate difference
 * that it gave just before the firing, so the balance is found in top-plate volts.
-while pass lt 8
+while pass lt 6
   alterparam xa = $&xa_now
   alterparam xb = $&xb_now
   reset
   if pass eq 0
-    tran 0.2n 1830n
+    tran 0.5n 1830n
   else
-    tran 0.2n 580n
+    tran 0.5n 580n
   end
   let early = 1.8 * v(vdda)[0]
   let cm = v(xcore.xcomp.xp) + v(xcore.xcomp.xn)

@@ -11,6 +11,7 @@ vsinp sinp 0 pwl(0 {vcmin + level} 5.62u {vcmin + level} 5.621u {vcmin - level})
 vsinn sinn 0 pwl(0 {vcmin - level} 5.62u {vcmin - level} 5.621u {vcmin + level})
 
 .save v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(valid) v(sinp) v(sinn)
++ v(xadc.vcm)
 
 * tighten the tolerance, because a decision flipped by integration error moves C3 and every later code
 * KLU gives the same codes as the default solver in about two thirds of the time.
@@ -22,5 +23,15 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata codes.txt v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(valid) v(sinp) v(sinn)
+
+* lowest vcm after the first three warm-up frames, from 1.65 us to the end
+let vcm_lowest = 1e30
+meas tran vcm_lowest min v(xadc.vcm) from=1.65u to=11.2u
+if vcm_lowest gt 1e29
+  echo ns_dc: the vcm measure failed
+  quit 1
+end
+let vcm_min_v = vcm_lowest
+print vcm_min_v
 .endc
 .end

@@ -19,6 +19,7 @@ vsinn sinn 0 pwl(
 + 5121n {vcmin + 0.054492} 5620n {vcmin + 0.054492} 5621n {vcmin - 0.054492} 6120n {vcmin - 0.054492})
 
 .save v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(valid) v(sinp) v(sinn)
++ v(xadc.vcm)
 
 * tighten the tolerance, at the default the integration error decides near-balance comparisons
 * At ss_cold a tenth of this tolerance with half the step leaves every code unchanged. KLU gives
@@ -31,5 +32,15 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata codes.txt v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(valid) v(sinp) v(sinn)
+
+* lowest vcm over the eight measured frames, from the fifth sampling phase at 2.15 us
+let vcm_lowest = 1e30
+meas tran vcm_lowest min v(xadc.vcm) from=2.15u to=6.15u
+if vcm_lowest gt 1e29
+  echo testmode: the vcm measure failed
+  quit 1
+end
+let vcm_min_v = vcm_lowest
+print vcm_min_v
 .endc
 .end

@@ -57,7 +57,7 @@ C {devices/lab_pin.sym} 20 -570 0 0 {name=l7 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 -600 0 0 {name=l8 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -700 0 0 {name=MTopOnp
 L=0.15
-W=8
+W=4
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -72,10 +72,10 @@ C {devices/lab_pin.sym} 320 -670 0 0 {name=l9 sig_type=std_logic lab=samp_top}
 C {devices/lab_pin.sym} 280 -700 0 0 {name=l10 sig_type=std_logic lab=samp_b}
 C {devices/lab_pin.sym} 320 -730 0 0 {name=l11 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 320 -700 0 0 {name=l12 sig_type=std_logic lab=vdda}
-T {drives 2 x 32 um top-switch gates and both cdac inputs} 340 -680 0 0 0.2 0.2 {}
+T {drives 2 x 8 um top-switch gates, the samp_top_b inverter, the delay chain and both cdac inputs} 340 -680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -600 0 0 {name=MTopOnn
 L=0.15
-W=4
+W=2
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -92,7 +92,7 @@ C {devices/lab_pin.sym} 320 -570 0 0 {name=l15 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 320 -600 0 0 {name=l16 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -700 0 0 {name=MTopOffp
 L=0.15
-W=12
+W=4
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -107,10 +107,10 @@ C {devices/lab_pin.sym} 620 -670 0 0 {name=l17 sig_type=std_logic lab=samp_top_b
 C {devices/lab_pin.sym} 580 -700 0 0 {name=l18 sig_type=std_logic lab=samp_top}
 C {devices/lab_pin.sym} 620 -730 0 0 {name=l19 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 620 -700 0 0 {name=l20 sig_type=std_logic lab=vdda}
-T {drives 2 x 32 um LVT PMOS gates, about 0.2 pF} 640 -680 0 0 0.2 0.2 {}
+T {drives 2 x 8 um LVT PMOS gates, about 50 fF} 640 -680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -600 0 0 {name=MTopOffn
 L=0.15
-W=6
+W=2
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -410,8 +410,8 @@ C {devices/lab_pin.sym} 720 0 0 0 {name=l88 sig_type=std_logic lab=vdda}
 T {top-plate switches} 0 140 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 240 0 0 {name=MTopPn
 L=0.15
-W=32
-nf=4 mult=1
+W=8
+nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -425,11 +425,11 @@ C {devices/lab_pin.sym} 20 210 0 0 {name=l89 sig_type=std_logic lab=top_p}
 C {devices/lab_pin.sym} -20 240 0 0 {name=l90 sig_type=std_logic lab=samp_top}
 C {devices/lab_pin.sym} 20 270 0 0 {name=l91 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 20 240 0 0 {name=l92 sig_type=std_logic lab=vss}
-T {about 500 Ohm at vcm, ss_cold} 40 260 0 0 0.2 0.2 {}
+T {settles the top plate to 1/16 LSB 32 ns into the 50 ns sample at ss_cold, and no wider, since its channel charge comes from vcm every frame} 40 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 240 0 0 {name=MTopPp
 L=0.35
-W=32
-nf=4 mult=1
+W=8
+nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -445,8 +445,8 @@ C {devices/lab_pin.sym} 220 210 0 0 {name=l95 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 220 240 0 0 {name=l96 sig_type=std_logic lab=vdda}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 240 0 0 {name=MTopNn
 L=0.15
-W=32
-nf=4 mult=1
+W=8
+nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -463,8 +463,8 @@ C {devices/lab_pin.sym} 520 240 0 0 {name=l100 sig_type=std_logic lab=vss}
 T {same as TopP} 540 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 240 0 0 {name=MTopNp
 L=0.35
-W=32
-nf=4 mult=1
+W=8
+nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -481,17 +481,17 @@ C {devices/lab_pin.sym} 720 240 0 0 {name=l104 sig_type=std_logic lab=vdda}
 T {vcm divider and decoupling} 0 400 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 0 500 0 0 {name=RDiv0
 W=0.35
-L=120
+L=96
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 0 470 0 0 {name=l105 sig_type=std_logic lab=vrefp}
 C {devices/lab_pin.sym} 0 530 0 0 {name=l106 sig_type=std_logic lab=divider_p1}
 C {devices/lab_pin.sym} -20 500 0 0 {name=l107 sig_type=std_logic lab=vss}
-T {8 x 112 kOhm, about 1 uA} 40 520 0 0 0.2 0.2 {}
+T {8 x 96 um, 1.17 uA at tt and 1.36 uA at most, with low resistors at -40 C, against the 1.5 uA budget} 40 520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 200 500 0 0 {name=RDiv1
 W=0.35
-L=120
+L=96
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -500,7 +500,7 @@ C {devices/lab_pin.sym} 200 530 0 0 {name=l109 sig_type=std_logic lab=divider_p2
 C {devices/lab_pin.sym} 180 500 0 0 {name=l110 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 400 500 0 0 {name=RDiv2
 W=0.35
-L=120
+L=96
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -509,7 +509,7 @@ C {devices/lab_pin.sym} 400 530 0 0 {name=l112 sig_type=std_logic lab=divider_p3
 C {devices/lab_pin.sym} 380 500 0 0 {name=l113 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 600 500 0 0 {name=RDiv3
 W=0.35
-L=120
+L=96
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -518,7 +518,7 @@ C {devices/lab_pin.sym} 600 530 0 0 {name=l115 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 580 500 0 0 {name=l116 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 800 500 0 0 {name=RDiv4
 W=0.35
-L=120
+L=96
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -527,7 +527,7 @@ C {devices/lab_pin.sym} 800 530 0 0 {name=l118 sig_type=std_logic lab=divider_n1
 C {devices/lab_pin.sym} 780 500 0 0 {name=l119 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1000 500 0 0 {name=RDiv5
 W=0.35
-L=120
+L=96
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -536,7 +536,7 @@ C {devices/lab_pin.sym} 1000 530 0 0 {name=l121 sig_type=std_logic lab=divider_n
 C {devices/lab_pin.sym} 980 500 0 0 {name=l122 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1200 500 0 0 {name=RDiv6
 W=0.35
-L=120
+L=96
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -545,7 +545,7 @@ C {devices/lab_pin.sym} 1200 530 0 0 {name=l124 sig_type=std_logic lab=divider_n
 C {devices/lab_pin.sym} 1180 500 0 0 {name=l125 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1400 500 0 0 {name=RDiv7
 W=0.35
-L=120
+L=96
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -555,7 +555,7 @@ C {devices/lab_pin.sym} 1380 500 0 0 {name=l128 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 700 0 0 {name=CDecouple0 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 670 0 0 {name=l129 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 0 730 0 0 {name=l130 sig_type=std_logic lab=vss}
-T {4 x 1.26 pF holds vcm through the top-plate reset} 40 720 0 0 0.2 0.2 {}
+T {16 x 1.25 pF keeps the dip at each conversion start near 1 mV at ss_cold} 40 720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 700 0 0 {name=CDecouple1 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 670 0 0 {name=l131 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 200 730 0 0 {name=l132 sig_type=std_logic lab=vss}
@@ -565,6 +565,42 @@ C {devices/lab_pin.sym} 400 730 0 0 {name=l134 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 700 0 0 {name=CDecouple3 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 670 0 0 {name=l135 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 600 730 0 0 {name=l136 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 700 0 0 {name=CDecouple4 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 800 670 0 0 {name=l200 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 800 730 0 0 {name=l201 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 700 0 0 {name=CDecouple5 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 670 0 0 {name=l202 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 1000 730 0 0 {name=l203 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 700 0 0 {name=CDecouple6 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1200 670 0 0 {name=l204 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 1200 730 0 0 {name=l205 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 700 0 0 {name=CDecouple7 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1400 670 0 0 {name=l206 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 1400 730 0 0 {name=l207 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 700 0 0 {name=CDecouple8 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1600 670 0 0 {name=l208 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 1600 730 0 0 {name=l209 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 700 0 0 {name=CDecouple9 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1800 670 0 0 {name=l210 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 1800 730 0 0 {name=l211 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 800 0 0 {name=CDecouple10 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 770 0 0 {name=l212 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 0 830 0 0 {name=l213 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 800 0 0 {name=CDecouple11 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 200 770 0 0 {name=l214 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 200 830 0 0 {name=l215 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 800 0 0 {name=CDecouple12 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 400 770 0 0 {name=l216 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 400 830 0 0 {name=l217 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 800 0 0 {name=CDecouple13 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 600 770 0 0 {name=l218 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 600 830 0 0 {name=l219 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 800 0 0 {name=CDecouple14 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 800 770 0 0 {name=l220 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 800 830 0 0 {name=l221 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 800 0 0 {name=CDecouple15 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 770 0 0 {name=l222 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 1000 830 0 0 {name=l223 sig_type=std_logic lab=vss}
 T {estimated wire loads} 0 860 0 0 0.3 0.3 {}
 C {devices/capa.sym} 0 960 0 0 {name=CWireVsP
 m=1

@@ -3,7 +3,7 @@
 # Sizes that still change
 set integrator_fingers 15
 set pair_dummies 2
-set c2_unit 4.85
+set c2_unit 4.6
 set c3_unit 4.95
 
 # Switches: nfet model, W, L, then pfet model, W, L
@@ -161,48 +161,156 @@ foreach {name model width length drain gate source} $devices {
     set device($name) [list $model $width $length $drain $gate $source]
 }
 
-# Rows: sections of one body net each, top row with the gates down
-# The switches sit at the right end, next to the capacitor array, to keep C2 short.
-set row_top {
+# Floorplan, from the top: the capacitor array, the analog channel under it, the comparator
+# on the axis with the switches on both sides of it, and the logic at the bottom.
+# The comparator and the switches are drawn as a p half left of the axis and its mirror
+# image, the n half, to the right, so that every p net has the wiring of its n net.
+
+# Half rows: devices from the axis outward, p half then n half
+set half_rows {
+    row_n    {LNP BP1n BP2n}                   {LNN BN1n BN2n}
+    row_p    {LPP BP1p BP2p}                   {LPN BN1p BN2p}
+    reset    {RLP RXP}                         {RLN RXN}
+    switch_n {XNS2pN XNS1pN XR2pN XR3pN}        {XNS2nN XNS1nN XR2nN XR3nN}
+    switch_p {XNS2pP XNS1pP XR2pP XR3pP}        {XNS2nP XNS1nP XR2nP XR3nP}
+}
+set centre {TAIL CK1p CK2p CK1n CK2n}
+
+# Logic rows: sections of one body net each, top row with the gates down
+set logic_top {
     vddd {ISTp ISC1p ISC2p IH1p IH2p RBp0 RBp1 RAp0 RAp1 G1p0 G1p1 G1p2 G2p0 G2p1 G2p2
           G3p0 G3p1 G3p2 NS1D1p NS1D2p NS1D3p NS1D4p NS2D1p NS2D2p NS2D3p NS2D4p
           R2D1p R2D2p R2D3p R2D4p R3D1p R3D2p}
-    vdda {CK1p CK2p RXP RLP LPP BP1p BP2p LPN RLN RXN BN1p BN2p}
-    vddd {XNS1pP XNS1nP XR2pP XR2nP XNS2pP XNS2nP XR3pP XR3nP}
 }
-set row_bottom [list vss [concat {ISTn ISC1n ISC2n IH1n IH2n RBn0 RBn1 RAn0 RAn1 G1n0 G1n1 G1n2
-          G2n0 G2n1 G2n2 G3n0 G3n1 G3n2 NS1D1n NS1D2n NS1D3n NS1D4n NS2D1n NS2D2n NS2D3n NS2D4n
-          R2D1n R2D2n R2D3n R2D4n R3D1n R3D2n CK1n CK2n TAIL LNP BP1n BP2n} $pair_slots {LNN BN1n BN2n
-          XNS1pN XNS1nN XR2pN XR2nN XNS2pN XNS2nN XR3pN XR3nN}]]
+set logic_bottom {
+    vss {ISTn ISC1n ISC2n IH1n IH2n RBn0 RBn1 RAn0 RAn1 G1n0 G1n1 G1n2 G2n0 G2n1 G2n2
+         G3n0 G3n1 G3n2 NS1D1n NS1D2n NS1D3n NS1D4n NS2D1n NS2D2n NS2D3n NS2D4n
+         R2D1n R2D2n R2D3n R2D4n R3D1n R3D2n}
+}
 
 # Check that every device is placed once
-foreach {body slots} [concat $row_top $row_bottom] {
-    foreach name $slots {
-        if {![info exists device($name)]} {error "nscore: row slot $name is not in the device table"}
-        if {[info exists placed($name)]} {error "nscore: device $name placed twice"}
-        set placed($name) 1
-    }
+set slots [concat $pair_slots $centre]
+foreach {row p_half n_half} $half_rows {set slots [concat $slots $p_half $n_half]}
+foreach {body names} [concat $logic_top $logic_bottom] {set slots [concat $slots $names]}
+foreach name $slots {
+    if {![info exists device($name)]} {error "nscore: slot $name is not in the device table"}
+    if {[info exists placed($name)]} {error "nscore: device $name placed twice"}
+    set placed($name) 1
 }
 foreach name [array names device] {
-    if {![info exists placed($name)]} {error "nscore: device $name has no row slot"}
+    if {![info exists placed($name)]} {error "nscore: device $name has no slot"}
 }
 puts "nscore: [array size device] devices in the table"
 
+# Return the devices of one half of a half row
+proc half {row side} {
+    global half_rows
+    foreach {name p_half n_half} $half_rows {
+        if {$name eq $row} {return [expr {$side < 0 ? $p_half : $n_half}]}
+    }
+    error "nscore: no half row $row"
+}
+
+# Name the n side of each net, and the p side of each n net
+proc mirror {net} {
+    set pairs {xp xn lp ln lp_n ln_n outp outn top_p top_n c3_p c3_n c2_p c2_n}
+    foreach {p n} $pairs {
+        if {$net eq $p} {return $n}
+        if {$net eq $n} {return $p}
+    }
+    return $net
+}
+
+# Check that each half row is the mirror image of the other
+foreach {row p_half n_half} $half_rows {
+    if {[llength $p_half] != [llength $n_half]} {error "nscore: the halves of $row differ in length"}
+    foreach p $p_half n $n_half {
+        lassign $device($p) p_model p_width p_length
+        lassign $device($n) n_model n_width n_length
+        if {"$p_model $p_width $p_length" ne "$n_model $n_width $n_length"} {
+            error "nscore: $p and $n in $row differ in size"
+        }
+    }
+}
+
+# Share the diffusion of the input row: each boundary between two fingers is their common
+# tail when they belong to different sides, and their common drain otherwise
+set pair_side [lrange $sequence 0 [expr {$per_side - 1}]]
+set boundaries {}
+for {set k 0} {$k < $per_side - 1} {incr k} {
+    set here [lindex $pair_side $k]
+    set next [lindex $pair_side [expr {$k + 1}]]
+    lappend boundaries [expr {$here eq $next ? "x$here" : "tail"}]
+}
+set terminals [concat [list {}] $boundaries [list {}]]
+for {set k 0} {$k < $per_side} {incr k} {
+    set own x[lindex $pair_side $k]
+    set outer [lindex $terminals $k]
+    set inner [lindex $terminals [expr {$k + 1}]]
+    if {$outer eq ""} {set outer [expr {$inner eq "tail" ? $own : "tail"}]; lset terminals $k $outer}
+    if {$inner eq ""} {set inner [expr {$outer eq "tail" ? $own : "tail"}]; lset terminals [expr {$k + 1}] $inner}
+    if {[lsort [list $outer $inner]] ne [lsort [list tail $own]]} {
+        error "nscore: finger $k of the input row can't share its diffusion; choose another integrator_fingers"
+    }
+}
+
 # Geometry in um
-set top_pitch 2.4
-set top_pin 0.8
+set finger_pitch 0.59
+set centre_gap 0.6
+set row_n_pitch 2.2
+set row_n_pin 0.75
+set row_p_pitch 1.8
+set row_p_pin 0.6
+set switch_pitch 1.8
+set switch_pin 0.6
+set top_pitch 2.2
+set top_pin 0.75
 set bottom_pitch 1.8
 set bottom_pin 0.6
 set track_width 0.42
 set supply_width 1.0
 set track_space 0.3
-set sensitive {top_p top_n c3_p c3_n c2_p c2_n}
-set sensitive_space 1.2
-set unit_pitch_x [expr {$c3_unit + 1.85}]
+set pitch_x [expr {$c3_unit + 1.85}]
+set pitch_y [expr {$c3_unit + 1.95}]
 if {$c2_unit > $c3_unit} {error "nscore: the C2 unit must not be larger than the C3 unit"}
-set supplies {vss vdda vddd}
+if {$c3_unit < 4.0 || $c3_unit > 6.0} {error "nscore: the C3 unit must lie between 4 and 6 um"}
 set ports {top_p top_n vcm comp_clk share_top share_c3 hold outp outn vdda vddd vss}
-set cap_nets {c3_p c3_n c2_p c2_n vss}
+set switch_gates {r3 r3_n r2 r2_n ns1 ns1_n ns2 ns2_n}
+
+# Heights: the input row's diffusion starts at zero, the rest follows from it
+set analog_levels {top_p 2.1 vcm 2.9 c3_n 3.7 c3_p 5.3 c2_p 6.9}
+set c2_hops {7.55 8.2}
+set tail_levels {xn -0.55 xp -1.1 tail -2.0}
+set latch_levels {ln -5.25 lp_n -5.25 xp -5.95 outp -5.95 lp -6.65}
+set clock_levels {clk_b -11.35 clk_n -13.85 comp_clk -14.55}
+set tail_centre -2.9
+set row_n_edge -3.4
+set row_n_tap -4.35
+set row_n_places {4.6 6.8 9.0}
+set tail_drop 3.1
+set drain_balance 1.37
+set latch_balance -0.78
+set row_p_edge -7.65
+set row_p_rail -10.15
+set row_p_places {1.8 7.2 9.0}
+set reset_places {3.6 5.4}
+set buffer_p_edge -12.85
+set buffer_n_edge -15.45
+set ground_bus -17.05
+set logic_top_rail -18.55
+set switch_edge -1.6
+set switch_rail 1.2
+set gate_top -2.6
+set array_bottom 12.25
+
+# Widths in u, the distance from the axis
+set comparator_strap 13.4
+set switch_start 14.4
+set feed_start 38.5
+set feed_pitch 0.7
+set ground_strap 44.5
+set supply_strap 45.5
+set edge 46.2
 
 # Paint helpers
 proc internal {value} {return [expr {round($value * 200)}]}
@@ -219,6 +327,14 @@ proc square {layer x y width {height {}}} {
     set h [expr {$height / 2.0}]
     rect $layer [expr {$x - $w}] [expr {$y - $h}] [expr {$x + $w}] [expr {$y + $h}]
 }
+
+# Mirror: u is the distance from the axis in the half being drawn
+set side -1
+proc hx {u} {
+    global side
+    return [expr {$side * $u}]
+}
+proc hrect {layer u1 y1 u2 y2} {rect $layer [hx $u1] $y1 [hx $u2] $y2}
 
 # Stack vias from one metal to another at one point
 # A metal3 pad passed through is tall because a lone metal3 island needs 0.24 um2.
@@ -239,23 +355,588 @@ proc stack {x y from to} {
     }
 }
 
-# Generate one device cell for each distinct size
-proc device_cell {model width length gate_up} {
+# Land a via with the smallest pads, their long side along x or y
+# Pads no wider than a track keep its edges straight where several land side by side.
+proc via {level x y {lower x} {upper x}} {
+    set sizes {
+        1 {via1 0.26 {0.26 0.32} {0.26 0.32}}
+        2 {via2 0.28 {0.28 0.37} {0.33 0.33}}
+        3 {via3 0.32 {0.32 0.38} {0.33 0.33}}
+    }
+    lassign [dict get $sizes $level] cut size low high
+    foreach metal [list $level [expr {$level + 1}]] pad [list $low $high] long [list $lower $upper] {
+        lassign $pad short length
+        if {$long eq "x"} {square metal$metal $x $y $length $short} else {square metal$metal $x $y $short $length}
+    }
+    square $cut $x $y $size
+}
+
+# Draw a tap: diffusion, contacts, local interconnect and metal1 along the longer side
+proc tap {body x1 y1 x2 y2} {
+    if {$body eq "vss"} {set diff psubdiff; set contact psubdiffcont} else {set diff nsubdiff; set contact nsubdiffcont}
+    rect $diff $x1 $y1 $x2 $y2
+    lassign [list [expr {min($x1, $x2)}] [expr {max($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($y1, $y2)}]] x1 x2 y1 y2
+    if {$x2 - $x1 >= $y2 - $y1} {
+        set ym [expr {($y1 + $y2) / 2.0}]
+        rect locali [expr {$x1 + 0.04}] [expr {$ym - 0.165}] [expr {$x2 - 0.04}] [expr {$ym + 0.165}]
+        rect $contact [expr {$x1 + 0.12}] [expr {$ym - 0.085}] [expr {$x2 - 0.12}] [expr {$ym + 0.085}]
+        rect metal1 [expr {$x1 + 0.06}] $y1 [expr {$x2 - 0.06}] $y2
+        rect viali [expr {$x1 + 0.12}] [expr {$ym - 0.085}] [expr {$x2 - 0.12}] [expr {$ym + 0.085}]
+    } else {
+        set xm [expr {($x1 + $x2) / 2.0}]
+        rect locali [expr {$xm - 0.165}] [expr {$y1 + 0.04}] [expr {$xm + 0.165}] [expr {$y2 - 0.04}]
+        rect $contact [expr {$xm - 0.085}] [expr {$y1 + 0.12}] [expr {$xm + 0.085}] [expr {$y2 - 0.12}]
+        rect metal1 $x1 [expr {$y1 + 0.06}] $x2 [expr {$y2 - 0.06}]
+        rect viali [expr {$xm - 0.085}] [expr {$y1 + 0.12}] [expr {$xm + 0.085}] [expr {$y2 - 0.12}]
+    }
+}
+
+# Generate one device cell for each distinct size and gate side
+proc device_cell {model width length gate_up {both 0}} {
     global device_cells
-    set key "$model $width $length $gate_up"
+    set key "$model $width $length $gate_up $both"
     if {![info exists device_cells($key)]} {
+        set top [expr {$gate_up || $both}]
+        set bottom [expr {!$gate_up || $both}]
         set cell [magic::gencell_makecell sky130::sky130_fd_pr__$model w $width l $length nf 1 \
-            guard 0 topc $gate_up botc [expr {1 - $gate_up}]]
+            guard 0 topc $top botc $bottom]
         set device_cells($key) $cell
     }
     return $device_cells($key)
 }
 
-proc place {cell x y} {
+proc place {cell x y {orientation {}}} {
     box values [internal $x] [internal $y] [internal $x] [internal $y]
-    getcell $cell child 0 0
+    if {$orientation eq ""} {getcell $cell child 0 0} else {getcell $cell $orientation child 0 0}
 }
 
+# Device geometry: the generator shifts a device by half its gate contact's reach
+proc geometry {model} {
+    if {[string match nfet* $model]} {return {0.155 0.275}} else {return {0.18 0.32}}
+}
+
+# Place a half row; return its pins as net, u, height, kind and device
+# The diffusion edge is the side of the gate contacts.
+proc half_devices {names positions pin edge up} {
+    global device
+    set pins {}
+    foreach name $names u $positions {
+        lassign $device($name) model width length drain gate source
+        lassign [geometry $model] offset reach
+        set half [expr {$width / 2.0}]
+        if {$up} {
+            set middle [expr {$edge - $half}]
+            set origin [expr {$middle + $offset}]
+            set gate_y [expr {$edge + $reach}]
+        } else {
+            set middle [expr {$edge + $half}]
+            set origin [expr {$middle - $offset}]
+            set gate_y [expr {$edge - $reach}]
+        }
+        place [device_cell $model $width $length $up] [hx $u] $origin
+
+        # Bring source and drain out to their pin columns, and keep the gate pad low
+        set contact [expr {$length / 2.0 + 0.145}]
+        hrect metal1 [expr {$u - $pin}] [expr {$middle - 0.15}] [expr {$u - $contact}] [expr {$middle + 0.15}]
+        hrect metal1 [expr {$u + $contact}] [expr {$middle - 0.15}] [expr {$u + $pin}] [expr {$middle + 0.15}]
+        hrect metal1 [expr {$u - 0.17}] [expr {$gate_y - 0.13}] [expr {$u + 0.17}] [expr {$gate_y + 0.13}]
+        lappend pins [list $source [expr {$u - $pin}] $middle s $name $width $length]
+        lappend pins [list $gate $u $gate_y g $name $width $length]
+        lappend pins [list $drain [expr {$u + $pin}] $middle d $name $width $length]
+    }
+    return $pins
+}
+
+# Reach a track from a pin: a stack at the pin, a stub, a via onto the track
+# Each track's extent in the half is kept, so that the tracks are drawn once all pins reach them.
+proc reach {channel net u y stub level track_layer} {
+    global extent
+    set widths {1 0.23 2 0.2 3 0.3 4 0.3}
+    set w [expr {[dict get $widths $stub] / 2.0}]
+    if {$stub > 1} {stack [hx $u] $y 1 $stub}
+    hrect metal$stub [expr {$u - $w}] $y [expr {$u + $w}] $level
+    if {$stub < $track_layer} {via $stub [hx $u] $level} else {via $track_layer [hx $u] $level}
+    extend $channel $net $u
+}
+
+proc extend {channel net u} {
+    global extent side
+    set key "$channel,$side,$net"
+    if {[info exists extent($key)]} {
+        lassign $extent($key) low high
+        set extent($key) [list [expr {min($low, $u)}] [expr {max($high, $u)}]]
+    } else {
+        set extent($key) [list $u $u]
+    }
+}
+
+# Draw the tracks of a channel in both halves
+proc draw_tracks {channel levels layer width} {
+    global extent side
+
+    # Give a net of both halves the same extent in each, so that its wiring is symmetric
+    foreach {net level} $levels {
+        if {[mirror $net] ne $net} continue
+        set left "$channel,-1,$net"
+        set right "$channel,1,$net"
+        if {![info exists extent($left)] || ![info exists extent($right)]} continue
+        lassign $extent($left) low_left high_left
+        lassign $extent($right) low_right high_right
+        set extent($left) [list [expr {min($low_left, $low_right)}] [expr {max($high_left, $high_right)}]]
+        set extent($right) $extent($left)
+    }
+    foreach half {-1 1} {
+        set side $half
+        foreach {net level} $levels {
+            set key "$channel,$side,$net"
+            if {![info exists extent($key)]} continue
+            lassign $extent($key) low high
+            hrect metal$layer [expr {$low - 0.2}] [expr {$level - $width / 2.0}] \
+                [expr {$high + 0.2}] [expr {$level + $width / 2.0}]
+        }
+    }
+}
+
+# Cross the p and n tracks of a channel at the axis
+# The p net leaves the left half on the level of its own side and enters the right half on
+# the other level, the n net the other way. The n net stays on the track layer and the p net
+# hops, or the other way round when the drawing is flipped.
+proc crossover {layer hop own other span width {flip 1}} {
+    global side
+    set side $flip
+    set w [expr {$width / 2.0}]
+    set h [expr {$hop == 2 ? 0.15 : 0.17}]
+    set low [expr {min($own, $other)}]
+    set high [expr {max($own, $other)}]
+    hrect metal$layer -$span [expr {$other - $w}] $w [expr {$other + $w}]
+    hrect metal$layer -$w [expr {$low - $w}] $w [expr {$high + $w}]
+    hrect metal$layer -$w [expr {$own - $w}] $span [expr {$own + $w}]
+    set cut [expr {min($layer, $hop)}]
+    via $cut [hx -$span] $own
+    via $cut [hx $span] $other
+    hrect metal$hop -$span [expr {$own - $h}] $h [expr {$own + $h}]
+    hrect metal$hop -$h [expr {$low - $h}] $h [expr {$high + $h}]
+    hrect metal$hop -$h [expr {$other - $h}] $span [expr {$other + $h}]
+}
+
+# Generate every device cell before the top cell is opened
+foreach {row p_half n_half} $half_rows {
+    set up [expr {$row eq "row_p"}]
+    foreach name [concat $p_half $n_half] {
+        lassign $device($name) model width length
+        device_cell $model $width $length $up
+    }
+}
+foreach name $pair_slots {
+    lassign $device($name) model width length
+    device_cell $model $width $length 1
+}
+lassign $device(TAIL) model width length
+device_cell $model $width $length 1 1
+foreach name {CK1p CK2p CK1n CK2n} up {0 0 1 1} {
+    lassign $device($name) model width length
+    device_cell $model $width $length $up
+}
+foreach row [list $logic_top $logic_bottom] gate_up {0 1} {
+    foreach {body names} $row {
+        foreach name $names {
+            lassign $device($name) model width length
+            device_cell $model $width $length $gate_up
+        }
+    }
+}
+set c3_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $c3_unit l $c3_unit]
+set c2_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $c2_unit l $c2_unit]
+
+drc off
+snap internal
+cellname create nscore
+load nscore
+
+# Input row: one diffusion of fingers at 0.59 um sharing sources and drains
+# The columns of the shared terminals run down into the tail channel, the gates up into the
+# analog channel; the dummies at the outer end tie to a tap.
+puts "nscore: drawing the input row"
+dict for {net level} $analog_levels {set analog($net) $level}
+dict for {net level} $tail_levels {set tails($net) $level}
+set finger_origin [expr {0.5 + 0.155}]
+set gate_y 1.275
+foreach half {-1 1} {
+    set side $half
+    set names {}
+    for {set k 0} {$k < $per_side} {incr k} {
+        set position [expr {$side < 0 ? $k : 2 * $per_side - 1 - $k}]
+        lappend names [lindex $pair_slots [expr {$pair_dummies + $position}]]
+    }
+    for {set k 0} {$k < $per_side} {incr k} {
+        set u [expr {$centre_gap + 0.44 + ($per_side - 1 - $k) * $finger_pitch}]
+        set name [lindex $names $k]
+        lassign $device($name) model width length drain gate source
+        place [device_cell $model $width $length 1] [hx $u] $finger_origin
+        hrect metal1 [expr {$u - 0.17}] [expr {$gate_y - 0.13}] [expr {$u + 0.17}] [expr {$gate_y + 0.13}]
+        set net [expr {$side < 0 ? $gate : [mirror $gate]}]
+        reach analog $net $u $gate_y 2 $analog($net) 3
+        set u_finger($k) $u
+    }
+
+    # Run each shared column down to its track
+    for {set k 0} {$k <= $per_side} {incr k} {
+        if {$k < $per_side} {set u [expr {$u_finger($k) + 0.295}]} else {set u [expr {$u_finger([expr {$k - 1}]) - 0.295}]}
+        set net [lindex $terminals $k]
+        set level $tails($net)
+        hrect metal1 [expr {$u - 0.115}] $level [expr {$u + 0.115}] 0
+        via 1 [hx $u] $level y x
+        extend tail $net $u
+    }
+
+    # Tie the dummies to a tap at the outer end, and the tap to the comparator strap
+    set first [expr {$u_finger(0) + 1.2}]
+    for {set j 0} {$j < $pair_dummies} {incr j} {
+        set name [lindex $pair_slots [expr {$side < 0 ? $j : $pair_dummies + 2 * $per_side + $j}]]
+        lassign $device($name) model width length
+        place [device_cell $model $width $length 1] [hx [expr {$first + $j * $finger_pitch}]] $finger_origin
+    }
+    set last [expr {$first + ($pair_dummies - 1) * $finger_pitch}]
+    set tap_u [expr {$last + 0.44 + 0.6}]
+    tap vss [hx [expr {$tap_u - 0.25}]] 0.0 [hx [expr {$tap_u + 0.25}]] 1.0
+    hrect metal1 [expr {$first - 0.41}] 0.85 [expr {$tap_u + 0.25}] 1.39
+    hrect metal1 $tap_u 0.85 $comparator_strap 1.35
+}
+
+# Tail channel: cross the drain tracks at the axis, join the tail track across it
+foreach half {-1 1} {
+    set side $half
+    extend tail xp 0.7
+    extend tail xn 0.7
+    extend tail tail 0
+}
+
+# Tail device on the axis, turned so that it is its own mirror image
+# Its drain rises to the tail track and its source falls to the tap of the latch row. Its
+# gate contacts at both ends reach out on metal1 before they fall on metal4 past the latch
+# to the clock under the p row, which keeps the clock away from the latch crossover.
+puts "nscore: drawing the latch"
+dict for {net level} $latch_levels {set latch($net) $level}
+dict for {net level} $clock_levels {set clock($net) $level}
+lassign $device(TAIL) model width length
+place [device_cell $model $width $length 1 1] 0 $tail_centre 90
+set strip [expr {$length / 2.0 + 0.145}]
+rect metal1 -0.5 [expr {$tail_centre + $strip}] 0.5 $tails(tail)
+via 1 0 $tails(tail) y x
+rect metal1 -0.8 $row_n_tap 0.8 [expr {$tail_centre - $strip}]
+set tail_gate [expr {$width / 2.0 + 0.275}]
+foreach half {-1 1} {
+    set side $half
+    hrect metal1 [expr {$tail_gate - 0.13}] [expr {$tail_centre - 0.13}] $tail_drop [expr {$tail_centre + 0.13}]
+    stack [hx $tail_drop] $tail_centre 1 4
+    hrect metal4 [expr {$tail_drop - 0.15}] $clock(clk_b) [expr {$tail_drop + 0.15}] $tail_centre
+    via 3 [hx $tail_drop] $clock(clk_b)
+    extend clock clk_b $tail_drop
+    extend clock clk_b 0
+    extend latch lp 0.9
+    extend latch ln 0.9
+}
+
+# Latch rows of both halves
+# The n row has channels above and below: a pin reaches every track of its net, its sources
+# fall to the tap under the gates. The p row's sources fall to the rail under it. The reset
+# devices stand in the p row with their gates down, so that the clock stays under the row.
+foreach half {-1 1} {
+    set side $half
+    set half_names(n) [half row_n $side]
+    set half_names(p) [half row_p $side]
+    set pins_n [half_devices $half_names(n) $row_n_places $row_n_pin $row_n_edge 0]
+    set pins_p [half_devices $half_names(p) $row_p_places $row_p_pin $row_p_edge 1]
+    lassign $device([lindex [half reset $side] 0]) model reset_width
+    set pins_r [half_devices [half reset $side] $reset_places $row_p_pin [expr {$row_p_edge - $reset_width}] 0]
+    foreach pin $pins_n {
+        lassign $pin net u y kind
+        set net [expr {$side < 0 ? $net : [mirror $net]}]
+        if {$net eq "vss"} {
+            hrect metal1 [expr {$u - 0.15}] [expr {$row_n_tap - 0.25}] [expr {$u + 0.15}] $y
+            continue
+        }
+        set up [info exists tails($net)]
+        set down [info exists latch($net)]
+        if {!$up && !$down} {error "nscore: latch row pin of $net has no track"}
+        stack [hx $u] $y 1 [expr {$down ? 4 : 3}]
+        if {$up} {reach tail $net $u $y 3 $tails($net) 2}
+        if {$down} {reach latch $net $u $y 4 $latch($net) 3}
+    }
+    foreach pin $pins_p {
+        lassign $pin net u y kind name width length
+        set net [expr {$side < 0 ? $net : [mirror $net]}]
+        if {$net eq "vdda"} {
+            set column [expr {$kind eq "s" ? $u + $row_p_pin - $length / 2.0 - 0.145 : $u - $row_p_pin + $length / 2.0 + 0.145}]
+            hrect metal1 [expr {$column - 0.115}] $row_p_rail [expr {$column + 0.115}] $y
+            continue
+        }
+        if {![info exists latch($net)]} {error "nscore: latch row pin of $net has no track"}
+        reach latch $net $u $y 2 $latch($net) 3
+    }
+    foreach pin $pins_r {
+        lassign $pin net u y kind name width length
+        set net [expr {$side < 0 ? $net : [mirror $net]}]
+        if {$net eq "vdda"} {
+            set column [expr {$kind eq "s" ? $u + $row_p_pin - $length / 2.0 - 0.145 : $u - $row_p_pin + $length / 2.0 + 0.145}]
+            hrect metal1 [expr {$u - 0.15}] [expr {$y - $width / 2.0}] $column $y
+            hrect metal1 [expr {$u - 0.15}] $row_p_rail [expr {$u + 0.15}] $y
+        } elseif {$kind eq "g"} {
+            reach clock $net $u $y 2 $clock($net) 3
+        } else {
+            reach latch $net $u $y 2 $latch($net) 3
+        }
+    }
+}
+
+# Tap of the n row and rail of the p row, each to its strap or port
+set row_n_end [expr {[lindex $row_n_places end] + $row_n_pitch / 2.0}]
+set row_p_end [expr {max([lindex $row_p_places end], [lindex $reset_places end]) + $row_p_pitch / 2.0}]
+tap vss -$row_n_end [expr {$row_n_tap - 0.5}] $row_n_end $row_n_tap
+foreach half {-1 1} {
+    set side $half
+    hrect metal1 [expr {$row_n_end - 0.3}] [expr {$row_n_tap - 0.4}] $comparator_strap [expr {$row_n_tap - 0.1}]
+    via 1 [hx $comparator_strap] [expr {$row_n_tap - 0.25}]
+}
+tap vdda -$row_p_end [expr {$row_p_rail - 0.25}] $row_p_end [expr {$row_p_rail + 0.25}]
+rect nwell [expr {-$row_p_end - 0.5}] [expr {$buffer_p_edge - 0.8}] [expr {$row_p_end + 0.5}] [expr {$row_p_edge + 0.9}]
+
+# The outputs end at the sides of the comparator, where the latch of the next stage attaches
+set output_port [expr {$comparator_strap - 0.9}]
+foreach half {-1 1} {
+    set side $half
+    extend latch outp $output_port
+}
+
+# Clock buffer on the axis under the p row, so that the clock reaches both halves alike
+# Its p devices share the p row's well and rail, its n devices sit on the ground bus.
+set side 1
+set pins [concat [half_devices {CK1p CK2p} {-1.2 1.2} 0.6 $buffer_p_edge 0] [half_devices {CK1n CK2n} {-1.2 1.2} 0.6 $buffer_n_edge 1]]
+foreach pin $pins {
+    lassign $pin net u y kind name width length
+    set column [expr {$kind eq "s" ? $u + 0.6 - $length / 2.0 - 0.145 : $u - 0.6 + $length / 2.0 + 0.145}]
+    if {$net eq "vdda"} {
+        rect metal1 [expr {$column - 0.115}] $y [expr {$column + 0.115}] $row_p_rail
+    } elseif {$net eq "vss"} {
+        rect metal1 [expr {$column - 0.115}] $ground_bus [expr {$column + 0.115}] $y
+    } else {
+        reach clock $net $u $y 2 $clock($net) 3
+    }
+}
+extend clock comp_clk -$edge
+tap vss -2.7 [expr {$ground_bus - 0.25}] 2.7 [expr {$ground_bus + 0.25}]
+
+# Switch rows beside the comparator, sources and drains up into the analog channel, gates
+# down into a channel of their own that the logic feeds from the outer end
+# The gate tracks alternate between n and p gates, so that an edge on one gate pushes its
+# neighbours' switches further off rather than on.
+puts "nscore: drawing the switches"
+set level $gate_top
+foreach net $switch_gates {
+    set gate_level($net) $level
+    set level [expr {$level - 0.7}]
+}
+set index 0
+foreach net $switch_gates {
+    set feed($net) [expr {$feed_start + $index * $feed_pitch}]
+    incr index
+}
+foreach half {-1 1} {
+    set side $half
+    set half_names(n) [half switch_n $side]
+    set half_names(p) [half switch_p $side]
+    set n_first [expr {$switch_start + $switch_pitch}]
+    set p_start [expr {$n_first + ([llength $half_names(n)] + 1) * $switch_pitch}]
+    set p_first [expr {$p_start + $switch_pitch}]
+    set n_places {}
+    set p_places {}
+    for {set k 0} {$k < [llength $half_names(n)]} {incr k} {lappend n_places [expr {$n_first + $k * $switch_pitch}]}
+    for {set k 0} {$k < [llength $half_names(p)]} {incr k} {lappend p_places [expr {$p_first + $k * $switch_pitch}]}
+    set pins [concat [half_devices $half_names(n) $n_places $switch_pin $switch_edge 0] \
+        [half_devices $half_names(p) $p_places $switch_pin $switch_edge 0]]
+    foreach pin $pins {
+        lassign $pin net u y kind
+        set net [expr {$side < 0 ? $net : [mirror $net]}]
+        if {$kind eq "g"} {
+            reach gate $net $u $y 2 $gate_level($net) 3
+            extend gate $net $feed($net)
+        } else {
+            reach analog $net $u $y 2 $analog($net) 3
+        }
+    }
+
+    # Rails on top, the nwell over the p section
+    set n_end [expr {$n_first + ([llength $half_names(n)] - 0.5) * $switch_pitch}]
+    set p_end [expr {$p_first + ([llength $half_names(p)] - 0.5) * $switch_pitch}]
+    tap vss [hx [expr {$switch_start - 0.6}]] [expr {$switch_rail - 0.25}] [hx [expr {$n_end - 0.3}]] [expr {$switch_rail + 0.25}]
+    tap vddd [hx [expr {$p_start - 0.6}]] [expr {$switch_rail - 0.25}] [hx [expr {$p_end - 0.3}]] [expr {$switch_rail + 0.25}]
+    hrect nwell [expr {$p_start - 0.9}] [expr {$switch_edge - 0.8}] $p_end [expr {$switch_rail + 0.6}]
+    hrect metal1 $comparator_strap [expr {$switch_rail - 0.15}] [expr {$switch_start - 0.5}] [expr {$switch_rail + 0.15}]
+    via 1 [hx $comparator_strap] $switch_rail
+    hrect metal1 [expr {$p_end - 0.4}] [expr {$switch_rail - 0.15}] $supply_strap [expr {$switch_rail + 0.15}]
+    via 1 [hx $supply_strap] $switch_rail
+}
+
+# Analog channel: the top plates run out to the ports, vcm joins across the axis
+foreach half {-1 1} {
+    set side $half
+    extend analog top_p $edge
+    extend analog vcm $edge
+    extend analog vcm 0
+    extend analog c3_p 0.9
+    extend analog c3_n 0.9
+}
+
+# Capacitor array, drawn half by half from the axis outward
+# Each half holds nine C3 units of each side, with equal sums of their column numbers so that
+# both sides share one centroid; each row reaches the gap above or below it with the units of
+# its own side and the other way with the rest, so that each half gap carries one net to its
+# bus at the outer end. Rows of one side keep the gap tracks off the other side's plates.
+# The C2 units stand next to the axis and cross under the array.
+puts "nscore: drawing the capacitor array"
+set unit_pattern {
+    {c2_p c3_p c3_p c3_p} down
+    {c2_n c3_n c3_n c3_n} down
+    {c3_p c3_n c3_n c3_p} up
+    {c3_p c3_p c3_p c3_p} down
+    {c3_n c3_n c3_n c3_n} down
+}
+set sums {}
+foreach net {c3_p c3_n} {
+    set units_of_side 0
+    set column_sum 0
+    foreach {units reach} $unit_pattern {
+        foreach unit $units h {0 1 2 3} {
+            if {$unit eq $net} {incr units_of_side; incr column_sum $h}
+        }
+    }
+    lappend sums "$units_of_side $column_sum"
+}
+if {[lindex $sums 0] ne [lindex $sums 1]} {error "nscore: the C3 sides of the array don't share a centroid ($sums)"}
+set plate_inner [expr {0.73 + $c3_unit / 2.0 - 0.195}]
+set plate_gap 2.78
+set plate_half [expr {($c3_unit + 1.86) / 2.0}]
+set plate_high [expr {$c3_unit / 2.0 + 0.2}]
+set plate_edge [expr {$c3_unit / 2.0 - 0.25}]
+for {set h 0} {$h <= 4} {incr h} {set unit_u($h) [expr {$plate_gap + $plate_inner + $h * $pitch_x}]}
+for {set r -1} {$r <= 5} {incr r} {set row_y($r) [expr {$array_bottom + ($r + 1) * $pitch_y}]}
+for {set g 0} {$g <= 5} {incr g} {set gap_y($g) [expr {$row_y([expr {$g - 1}]) + $pitch_y / 2.0}]}
+set bus(c3_p) [expr {$unit_u(4) + $plate_half + 0.6}]
+set bus(c3_n) [expr {$bus(c3_p) + 2.0}]
+
+foreach half {-1 1} {
+    set side $half
+    set orientation [expr {$side < 0 ? "h" : ""}]
+    for {set r -1} {$r <= 5} {incr r} {
+        hrect metal3 [expr {$unit_u(0) - $plate_half}] [expr {$row_y($r) - $plate_high}] \
+            [expr {$unit_u(4) + $plate_half}] [expr {$row_y($r) + $plate_high}]
+        for {set h 0} {$h <= 4} {incr h} {
+            set u $unit_u($h)
+            set y $row_y($r)
+            set net dummy
+            if {$r >= 0 && $r <= 4 && $h <= 3} {set net [lindex $unit_pattern [expr {2 * $r}] $h]}
+            set cell [expr {[string match c2* $net] ? $c2_cell : $c3_cell}]
+            place $cell [hx $u] $y $orientation
+            set plate [expr {$u - 0.73}]
+            if {$net eq "dummy"} {
+                hrect metal4 $plate [expr {$y - 0.5}] [expr {$u + $plate_half - 0.26}] [expr {$y + 0.5}]
+                continue
+            }
+            if {[string match c2* $net]} continue
+
+            set own [expr {$net eq "c3_p"}]
+            set up [expr {$own == ([lindex $unit_pattern [expr {2 * $r + 1}]] eq "up")}]
+            set g [expr {$up ? $r + 1 : $r}]
+            if {$up} {
+                hrect metal4 [expr {$plate - 0.15}] [expr {$y + $plate_edge}] [expr {$plate + 0.15}] [expr {$gap_y($g) + 0.15}]
+            } else {
+                hrect metal4 [expr {$plate - 0.15}] [expr {$gap_y($g) - 0.15}] [expr {$plate + 0.15}] [expr {$y - $plate_edge}]
+            }
+            if {[info exists gap_net($side,$g)] && $gap_net($side,$g) ne $net} {
+                error "nscore: gap $g of the array carries both $gap_net($side,$g) and $net"
+            }
+            set gap_net($side,$g) $net
+            if {![info exists gap_low($side,$g)] || $plate < $gap_low($side,$g)} {set gap_low($side,$g) $plate}
+        }
+    }
+
+    # Join the bottom plates of the outer column, and ground them at the strap
+    hrect metal3 [expr {$unit_u(4) - $plate_half}] $row_y(-1) [expr {$unit_u(4) + $plate_half}] $row_y(5)
+    hrect metal3 [expr {$unit_u(4)}] [expr {$row_y(-1) - 0.5}] $ground_strap [expr {$row_y(-1) + 0.5}]
+    via 2 [hx $ground_strap] $row_y(-1) y x
+
+    # Run each half gap to its bus, and the buses down to the analog channel
+    for {set g 0} {$g <= 5} {incr g} {
+        if {![info exists gap_net($side,$g)]} continue
+        set net $gap_net($side,$g)
+        hrect metal4 [expr {$gap_low($side,$g) - 0.17}] [expr {$gap_y($g) - 0.17}] [expr {$bus($net) + 0.17}] [expr {$gap_y($g) + 0.17}]
+        stack [hx $bus($net)] $gap_y($g) 2 4
+        lappend bus_top($side,$net) $gap_y($g)
+    }
+    foreach net {c3_p c3_n} {
+        set top [tcl::mathfunc::max {*}$bus_top($side,$net)]
+        hrect metal2 [expr {$bus($net) - 0.15}] $analog($net) [expr {$bus($net) + 0.15}] $top
+        via 2 [hx $bus($net)] $analog($net)
+        extend analog $net $bus($net)
+    }
+}
+
+# C2 units next to the axis: each lower unit falls to its side's track, each upper unit
+# falls to a hop that crosses the axis under the array to the other side's descent
+# The verticals keep 1 um from each other and 0.6 um from the plates, which are wide metal4.
+set c2_plate_inner [expr {$unit_u(0) - 0.73 - $c2_unit / 2.0 + 0.195}]
+set descent 2.01
+set riser 0.67
+lassign $c2_hops low_hop high_hop
+foreach sign {-1 1} hop [list $low_hop $high_hop] {
+    rect metal4 [expr {$sign * ($descent - 0.17)}] [expr {$row_y(0) - 0.17}] [expr {$sign * ($c2_plate_inner + 0.1)}] [expr {$row_y(0) + 0.17}]
+    rect metal4 [expr {$sign * ($riser - 0.17)}] [expr {$row_y(1) - 0.17}] [expr {$sign * ($c2_plate_inner + 0.1)}] [expr {$row_y(1) + 0.17}]
+    rect metal4 [expr {$sign * $descent - 0.17}] $analog(c2_p) [expr {$sign * $descent + 0.17}] [expr {$row_y(0) + 0.17}]
+    rect metal4 [expr {$sign * $riser - 0.17}] [expr {$hop - 0.165}] [expr {$sign * $riser + 0.17}] [expr {$row_y(1) + 0.17}]
+    via 3 [expr {$sign * $riser}] $hop
+    via 3 [expr {-$sign * $descent}] $hop
+    rect metal3 [expr {$sign * ($riser + 0.19)}] [expr {$hop - 0.16}] [expr {-$sign * ($descent + 0.19)}] [expr {$hop + 0.16}]
+}
+foreach half {-1 1} {
+    set side $half
+    via 3 [hx $descent] $analog(c2_p)
+    extend analog c2_p $descent
+}
+
+# Balance the crossovers: each puts its hopping net on another metal than its partner. Two
+# stubs take the difference back, each near nothing but its own net and the supplies. One runs
+# a drain track on past its outer column, so that the drains fall alike until the latch acts;
+# the other hangs under a latch p device's drain and sets the decision. A positive length
+# loads the p side, a negative one the n side.
+set side [expr {$drain_balance < 0 ? 1 : -1}]
+set drain_end [lindex $extent(tail,$side,xp) 1]
+hrect metal2 $drain_end [expr {$tails(xp) - 0.15}] [expr {$drain_end + 0.2 + abs($drain_balance)}] [expr {$tails(xp) + 0.15}]
+set side [expr {$latch_balance < 0 ? 1 : -1}]
+set flag [expr {[lindex $row_p_places 0] + $row_p_pin}]
+set flag_top [expr {$row_p_edge - [lindex $device(LPP) 1] / 2.0}]
+if {$latch_balance != 0} {
+    set column [expr {[lindex $row_p_places 0] + [lindex $device(LPP) 2] / 2.0 + 0.03}]
+    hrect metal1 $column [expr {$flag_top - 0.13 - abs($latch_balance)}] [expr {$flag + 0.15}] $flag_top
+}
+
+# Draw the channels and their crossovers
+draw_tracks analog $analog_levels 3 0.34
+draw_tracks tail $tail_levels 2 0.3
+draw_tracks latch $latch_levels 3 0.34
+draw_tracks clock $clock_levels 3 0.34
+draw_tracks gate [concat {*}[lmap net $switch_gates {list $net $gate_level($net)}]] 3 0.34
+crossover 3 4 $analog(c3_p) $analog(c3_n) 0.7 0.34
+crossover 2 3 $tails(xp) $tails(xn) 0.5 0.3 -1
+crossover 3 2 $latch(lp) $latch(ln) 0.7 0.34 1
+
+# Comparator straps from the input row down to the ground bus
+foreach x [list -$comparator_strap $comparator_strap] {
+    rect metal2 [expr {$x - 0.15}] $ground_bus [expr {$x + 0.15}] $switch_rail
+    via 1 $x $ground_bus
+}
+rect metal1 -$ground_strap [expr {$ground_bus - 0.3}] $ground_strap [expr {$ground_bus + 0.3}]
+
+# Logic block: two rows with a channel of packed tracks between them
 # Lay out the slots of a row: a tie to the body rail, the devices, one empty slot between sections
 proc row_slots {row x pitch} {
     set slots {}
@@ -289,7 +970,7 @@ proc row_pins {slots pin} {
 
 # Draw a row with its gates facing the channel; return its pins with their heights
 proc draw_row {slots which diff_edge rail} {
-    global device top_pitch top_pin bottom_pitch bottom_pin
+    global device top_pin bottom_pin
     if {$which eq "top"} {
         set pin $top_pin; set up 0; set top_metal 4
     } else {
@@ -306,16 +987,15 @@ proc draw_row {slots which diff_edge rail} {
             continue
         }
         lassign $device($name) model width length drain gate source
+        lassign [geometry $model] offset reach
         set half [expr {$width / 2.0}]
-        # Follow the generator: with one poly contact it shifts the device by half the contact's reach
-        if {[string match nfet* $model]} {set offset 0.155; set reach 0.275} else {set offset 0.18; set reach 0.32}
         if {$up} {
-            set origin [expr {$diff_edge - $half + $offset}]
             set middle [expr {$diff_edge - $half}]
+            set origin [expr {$middle + $offset}]
             set gate_y [expr {$diff_edge + $reach}]
         } else {
-            set origin [expr {$diff_edge + $half - $offset}]
             set middle [expr {$diff_edge + $half}]
+            set origin [expr {$middle - $offset}]
             set gate_y [expr {$diff_edge - $reach}]
         }
         place [device_cell $model $width $length $up] $x $origin
@@ -349,17 +1029,10 @@ proc draw_taps {slots pitch rail well_low well_high} {
         lassign $section body first last
         set x1 [expr {$first - $pitch / 2.0 + 0.3}]
         set x2 [expr {$last + $pitch / 2.0 - 0.3}]
-        if {$body eq "vss"} {
-            set diff psubdiff; set contact psubdiffcont
-        } else {
-            set diff nsubdiff; set contact nsubdiffcont
+        if {$body ne "vss"} {
             rect nwell [expr {$first - $pitch / 2.0}] $well_low [expr {$last + $pitch / 2.0}] $well_high
         }
-        rect $diff $x1 [expr {$rail - 0.25}] $x2 [expr {$rail + 0.25}]
-        rect locali [expr {$x1 + 0.04}] [expr {$rail - 0.165}] [expr {$x2 - 0.04}] [expr {$rail + 0.165}]
-        rect $contact [expr {$x1 + 0.12}] [expr {$rail - 0.085}] [expr {$x2 - 0.12}] [expr {$rail + 0.085}]
-        rect metal1 [expr {$x1 + 0.06}] [expr {$rail - 0.25}] [expr {$x2 - 0.06}] [expr {$rail + 0.25}]
-        rect viali [expr {$x1 + 0.12}] [expr {$rail - 0.085}] [expr {$x2 - 0.12}] [expr {$rail + 0.085}]
+        tap $body $x1 [expr {$rail - 0.25}] $x2 [expr {$rail + 0.25}]
     }
 }
 
@@ -372,32 +1045,17 @@ proc widest {row} {
     return $most
 }
 
-# Generate every device cell before the top cell is opened
-foreach row [list $row_top $row_bottom] gate_up {0 1} {
-    foreach {body names} $row {
-        foreach name $names {
-            lassign $device($name) model width length
-            device_cell $model $width $length $gate_up
-        }
-    }
-}
-
-drc off
-snap internal
-cellname create nscore
-load nscore
-
-# Place the rows in x
-set bottom_slots [row_slots $row_bottom 2.0 $bottom_pitch]
-set top_slots [row_slots $row_top 2.0 $top_pitch]
-set rows_end [expr {max([lindex $bottom_slots end 2] + $bottom_pitch, [lindex $top_slots end 2] + $top_pitch)}]
-set vertical_slots {}
-foreach net $cap_nets {
-    lappend vertical_slots [expr {$rows_end + 1.5 + [llength $vertical_slots]}]
-    set vertical($net) [lindex $vertical_slots end]
-}
+# Centre both rows on the axis
+puts "nscore: drawing the logic"
+set top_width [expr {[llength [row_slots $logic_top 0 $top_pitch]] * $top_pitch + $top_pitch}]
+set bottom_width [expr {[llength [row_slots $logic_bottom 0 $bottom_pitch]] * $bottom_pitch + $bottom_pitch}]
+if {$top_width / 2.0 > $feed_start - 1.0} {error "nscore: the logic rows reach the gate feeds"}
+set top_slots [row_slots $logic_top [expr {-$top_width / 2.0 + $top_pitch}] $top_pitch]
+set bottom_slots [row_slots $logic_bottom [expr {-$bottom_width / 2.0 + $bottom_pitch}] $bottom_pitch]
 
 # Assign channel tracks, supplies first, the rest packed from the left
+# The logic inputs run to the left edge, the switch gates to their feeds at both ends.
+set supplies {vss vddd}
 foreach row {bottom top} {
     foreach pin [row_pins [set ${row}_slots] [set ${row}_pin]] {
         lassign $pin net x
@@ -408,11 +1066,15 @@ foreach row {bottom top} {
         incr count($net)
     }
 }
-foreach net $ports {
-    if {![info exists low($net)]} {error "nscore: port $net has no pin"}
-    set low($net) 0
+foreach net {share_top share_c3 hold} {
+    if {![info exists low($net)]} {error "nscore: logic input $net has no pin"}
+    set low($net) -$edge
 }
-foreach net $cap_nets {set high($net) $vertical($net)}
+foreach net $switch_gates {
+    if {![info exists low($net)]} {error "nscore: switch gate $net has no driver"}
+    set low($net) -$feed($net)
+    set high($net) $feed($net)
+}
 set tracks {}
 foreach net $supplies {lappend tracks [list $supply_width $high($net) $net]}
 set order {}
@@ -446,26 +1108,28 @@ foreach track $tracks {
 }
 set tracks {}
 foreach item [lsort -real -index 0 $scored] {lappend tracks [lindex $item 1]}
-set listing {}
-foreach track $tracks {lappend listing [join [lrange $track 2 end] ,]}
-puts "nscore: tracks from the bottom: [join $listing { }]"
-puts "nscore: [array size low] nets on [llength $tracks] channel tracks"
 
-# Stack the tracks above the bottom row
-set widest_bottom [widest $row_bottom]
-set widest_top [widest $row_top]
-set bottom_rail 0.6
-set bottom_edge [expr {$bottom_rail + 0.8 + $widest_bottom}]
-set y [expr {$bottom_edge + 0.275 + 0.19 + 0.4}]
-set last_quiet 1
+# Keep the switch gates together in their alternating order, where the first of them fell
+set first [lsearch -exact -index 2 $tracks [lindex $switch_gates 0]]
+foreach net $switch_gates {
+    set index [lsearch -exact -index 2 $tracks $net]
+    if {[llength [lindex $tracks $index]] != 3} {error "nscore: switch gate $net shares a channel track"}
+    set first [expr {min($first, $index)}]
+}
+set rest {}
+foreach track $tracks {
+    if {[lsearch -exact $switch_gates [lindex $track 2]] < 0} {lappend rest $track}
+}
+set gates [lmap net $switch_gates {lindex $tracks [lsearch -exact -index 2 $tracks $net]}]
+set tracks [concat [lrange $rest 0 [expr {$first - 1}]] $gates [lrange $rest $first end]]
+puts "nscore: [array size low] logic nets on [llength $tracks] channel tracks"
+
+# Stack the tracks above the bottom row, and hang the block under the ground bus
+set widest_bottom [widest $logic_bottom]
+set widest_top [widest $logic_top]
+set y [expr {0.8 + $widest_bottom + 0.275 + 0.19 + 0.4}]
 foreach track $tracks {
     set width [lindex $track 0]
-    set quiet 1
-    foreach net [lrange $track 2 end] {
-        if {[lsearch -exact $sensitive $net] >= 0} {set quiet 0}
-    }
-    if {!$quiet || !$last_quiet} {set y [expr {$y + $sensitive_space - $track_space}]}
-    set last_quiet $quiet
     foreach net [lrange $track 2 end] {
         set track_y($net) [expr {$y + $width / 2.0}]
         set track_half($net) [expr {$width / 2.0}]
@@ -473,104 +1137,16 @@ foreach track $tracks {
     set y [expr {$y + $width + $track_space}]
 }
 set top_edge [expr {$y - $track_space + 0.3 + 0.33 + 0.32}]
-set top_rail [expr {$top_edge + $widest_top + 0.8}]
+set shift [expr {$logic_top_rail - ($top_edge + $widest_top + 0.8)}]
+set bottom_rail $shift
+set bottom_edge [expr {$shift + 0.8 + $widest_bottom}]
+set top_edge [expr {$top_edge + $shift}]
+foreach net [array names track_y] {set track_y($net) [expr {$track_y($net) + $shift}]}
 
-# Plan the capacitor array right of the rows, beyond the verticals
-# Rows 0, 1, 3 and 4 hold C3 in a checkerboard and row 2 holds C2 as p n, n p on both sides
-# of the middle column, so that both pairs share the centre; a ring of dummies surrounds them.
-proc unit_net {row column} {
-    if {$row == 2} {
-        return [lindex {dummy dummy c2_p c2_n dummy c2_n c2_p dummy dummy} $column]
-    }
-    set odd [expr {($row == 1 || $row == 3) ? 1 : 0}]
-    return [expr {($column % 2 == $odd) ? "c3_p" : "c3_n"}]
-}
-set c3_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $c3_unit l $c3_unit]
-set c2_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $c2_unit l $c2_unit]
-load nscore
-set plate_half [expr {($c3_unit + 1.86) / 2.0}]
-set plate_high [expr {$c3_unit / 2.0 + 0.2}]
-
-# Space the unit rows; the gaps beside the C2 row hold three tracks
-# One track needs 1.34 um from a unit to the next row's plate, three need 2.45 um.
-set single [expr {$c3_unit + 1.65}]
-set triple [expr {$c3_unit + 2.45}]
-set gap_pitch [list $single $single $triple $triple $single $single]
-set array_height [expr [join $gap_pitch +] + 2 * $plate_high]
-set row_y(0) [expr {max(0.35, ($top_rail + 0.25 - $array_height) / 2.0) + $plate_high}]
-for {set j 0} {$j < 6} {incr j} {
-    set row_y([expr {$j + 1}]) [expr {$row_y($j) + [lindex $gap_pitch $j]}]
-    set gap_y($j) [expr {$row_y($j) + [lindex $gap_pitch $j] / 2.0}]
-}
-
-# Find each unit's net and gap track
-# Even rows reach up for p and down for n, odd rows the other way, so that each gap
-# carries one net, except beside the C2 row, where a grounded shield parts C2 from C3.
-proc unit_track {j i} {
-    global gap_y
-    if {$i == 0 || $i == 10 || $j == 0 || $j == 6} {return {dummy 0}}
-    set net [unit_net [expr {$j - 1}] [expr {$i - 1}]]
-    if {$net eq "dummy"} {return {dummy 0}}
-    if {[string match *_p $net] == ($j % 2 == 1)} {
-        set gap $j
-        set track [expr {$gap_y($gap) - ($gap == 2 || $gap == 3 ? 0.6 : 0)}]
-    } else {
-        set gap [expr {$j - 1}]
-        set track [expr {$gap_y($gap) + ($gap == 2 || $gap == 3 ? 0.6 : 0)}]
-    }
-    return [list $net $track]
-}
-foreach net $cap_nets {set landings($net) {}}
-set landings(vss) [list $row_y(0)]
-for {set j 0} {$j <= 6} {incr j} {
-    for {set i 0} {$i <= 10} {incr i} {
-        lassign [unit_track $j $i] net track
-        if {$net ne "dummy" && [lsearch -exact $landings($net) $track] < 0} {lappend landings($net) $track}
-    }
-}
-
-# Order the verticals so that no metal3 crossing touches another net's landing
-# Each channel track runs right to its own vertical, and the grounded tab left from the array
-# to the vss vertical, each crossing the verticals on its way.
-proc permutations {items} {
-    if {[llength $items] <= 1} {return [list $items]}
-    set result {}
-    foreach item $items {
-        foreach rest [permutations [lsearch -all -inline -not -exact $items $item]] {
-            lappend result [concat [list $item] $rest]
-        }
-    }
-    return $result
-}
-proc clear {y half landings} {
-    foreach landing $landings {
-        if {abs($landing - $y) < $half + 0.33 + 0.3} {return 0}
-    }
-    return 1
-}
-set chosen {}
-foreach order [permutations $cap_nets] {
-    set clash 0
-    for {set far 0} {$far < [llength $order]} {incr far} {
-        set far_net [lindex $order $far]
-        for {set near 0} {$near < $far} {incr near} {
-            set near_net [lindex $order $near]
-            if {![clear $track_y($far_net) $track_half($far_net) $landings($near_net)]} {set clash 1}
-            if {$near_net eq "vss" && ![clear $row_y(0) 0.5 [concat $landings($far_net) $track_y($far_net)]]} {set clash 1}
-        }
-    }
-    if {!$clash} {set chosen $order; break}
-}
-if {$chosen eq ""} {error "nscore: no order of the verticals keeps the landings clear"}
-foreach net $chosen slot $vertical_slots {set vertical($net) $slot; set high($net) $slot}
-puts "nscore: verticals $chosen"
-
-# Draw both rows and their taps
-puts "nscore: drawing [llength $bottom_slots] bottom and [llength $top_slots] top slots"
 set bottom_pins [draw_row $bottom_slots bottom $bottom_edge $bottom_rail]
-set top_pins [draw_row $top_slots top $top_edge $top_rail]
+set top_pins [draw_row $top_slots top $top_edge $logic_top_rail]
 draw_taps $bottom_slots $bottom_pitch $bottom_rail 0 0
-draw_taps $top_slots $top_pitch $top_rail [expr {$top_edge - 0.7}] [expr {$top_rail + 0.6}]
+draw_taps $top_slots $top_pitch $logic_top_rail [expr {$top_edge - 0.7}] [expr {$logic_top_rail + 0.6}]
 
 # Draw the tracks, and the stubs that reach them from the rows
 foreach net [array names track_y] {
@@ -588,74 +1164,46 @@ foreach pin $top_pins {
     stack $x $track_y($net) 3 4
 }
 
-# Draw the capacitor array
-puts "nscore: drawing the capacitor array"
-set x0 [expr {[lindex $vertical_slots end] + 2.0 + $plate_half}]
-
-# Join the bottom plates by the rows and the two outer columns
-for {set j 0} {$j <= 6} {incr j} {
-    rect metal3 [expr {$x0 - $plate_half}] [expr {$row_y($j) - $plate_high}] \
-        [expr {$x0 + 10 * $unit_pitch_x + $plate_half}] [expr {$row_y($j) + $plate_high}]
-}
-foreach i {0 10} {
-    set x [expr {$x0 + $i * $unit_pitch_x}]
-    rect metal3 [expr {$x - $plate_half}] [expr {$row_y(0) - $plate_high}] [expr {$x + $plate_half}] [expr {$row_y(6) + $plate_high}]
-}
-
-# Place the units and run each top plate to its gap track
-for {set j 0} {$j <= 6} {incr j} {
-    for {set i 0} {$i <= 10} {incr i} {
-        set x [expr {$x0 + $i * $unit_pitch_x}]
-        set y $row_y($j)
-        lassign [unit_track $j $i] net track
-        if {[string match c2* $net]} {set size $c2_unit; set cell $c2_cell} else {set size $c3_unit; set cell $c3_cell}
-        place $cell $x $y
-        set plate_x [expr {$x - 0.73}]
-        set plate_edge [expr {$size / 2.0 - 0.25}]
-        if {$net eq "dummy"} {
-            rect metal4 $plate_x [expr {$y - 0.5}] [expr {$x + $plate_half - 0.26}] [expr {$y + 0.5}]
-        } elseif {$track > $y} {
-            rect metal4 [expr {$plate_x - 0.15}] [expr {$y + $plate_edge}] [expr {$plate_x + 0.15}] [expr {$track + 0.15}]
-            lappend gap_ends($net,$track) $plate_x
-        } else {
-            rect metal4 [expr {$plate_x - 0.15}] [expr {$track - 0.15}] [expr {$plate_x + 0.15}] [expr {$y - $plate_edge}]
-            lappend gap_ends($net,$track) $plate_x
-        }
+# Feed the switch gates from both ends of the logic channel
+foreach net $switch_gates {
+    foreach x [list -$feed($net) $feed($net)] {
+        rect metal2 [expr {$x - 0.1}] $track_y($net) [expr {$x + 0.1}] $gate_level($net)
+        via 2 $x $track_y($net) y x
+        via 2 $x $gate_level($net) y x
     }
 }
 
-# Ground the shields at the right column, where no track runs
-foreach gap {2 3} {
-    set left [expr {$x0 - 0.3}]
-    set right [expr {$x0 + 10 * $unit_pitch_x + 0.3}]
-    rect metal4 $left [expr {$gap_y($gap) - 0.15}] $right [expr {$gap_y($gap) + 0.15}]
-    square metal4 [expr {$right - 0.3}] $gap_y($gap) 0.44
-    square via3 [expr {$right - 0.3}] $gap_y($gap) 0.32
+# Supply straps at both edges: ground from the logic rail to the array, the logic supply
+# from its rail to the switch rails
+foreach x [list -$ground_strap $ground_strap] {
+    rect metal2 [expr {$x - 0.3}] $bottom_rail [expr {$x + 0.3}] [expr {$array_bottom + 0.5}]
+    foreach y [list $bottom_rail $ground_bus] {via 1 $x $y y x}
 }
+foreach x [list -$supply_strap $supply_strap] {
+    rect metal2 [expr {$x - 0.3}] $logic_top_rail [expr {$x + 0.3}] [expr {$switch_rail + 0.3}]
+    via 1 $x $logic_top_rail y x
+}
+rect metal1 -$ground_strap [expr {$bottom_rail - 0.15}] $ground_strap [expr {$bottom_rail + 0.15}]
+rect metal1 -$supply_strap [expr {$logic_top_rail - 0.15}] $supply_strap [expr {$logic_top_rail + 0.15}]
 
-# Run each gap track to its net's vertical, and the verticals down to the channel
-foreach key [array names gap_ends] {
-    lassign [split $key ,] net track
-    set end [tcl::mathfunc::max {*}$gap_ends($key)]
-    rect metal4 [expr {$vertical($net) - 0.2}] [expr {$track - 0.15}] [expr {$end + 0.15}] [expr {$track + 0.15}]
-    stack $vertical($net) $track 2 4
-    lappend reach($net) $track
-}
-lappend reach(vss) $row_y(0)
-rect metal3 [expr {$vertical(vss) - 0.3}] [expr {$row_y(0) - 0.5}] [expr {$x0 - $plate_half}] [expr {$row_y(0) + 0.5}]
-stack $vertical(vss) $row_y(0) 2 3
-foreach net $cap_nets {
-    lappend reach($net) $track_y($net)
-    rect metal2 [expr {$vertical($net) - 0.15}] [tcl::mathfunc::min {*}$reach($net)] \
-        [expr {$vertical($net) + 0.15}] [tcl::mathfunc::max {*}$reach($net)]
-    stack $vertical($net) $track_y($net) 2 3
-}
-
-# Label the ports at the left end of their tracks
+# Label the ports: the outputs at the sides of the comparator, the rest at the edges
+puts "nscore: labelling the ports"
+set port_place [list \
+    top_p [list -$edge $analog(top_p) metal3] top_n [list $edge $analog(top_p) metal3] \
+    vcm [list -$edge $analog(vcm) metal3] comp_clk [list -$edge $clock(comp_clk) metal3] \
+    share_top [list -$edge $track_y(share_top) metal3] share_c3 [list -$edge $track_y(share_c3) metal3] \
+    hold [list -$edge $track_y(hold) metal3] outp [list -$output_port $latch(outp) metal3] \
+    outn [list $output_port $latch(outp) metal3] vdda [list [expr {-$row_p_end + 0.3}] $row_p_rail metal1] \
+    vddd [list -$supply_strap [expr {$switch_rail - 1.0}] metal2] vss [list -$ground_strap [expr {$ground_bus + 1.0}] metal2]]
 set index 1
 foreach net $ports {
-    square metal3 0.15 $track_y($net) 0.3 [expr {2 * $track_half($net)}]
-    label $net c metal3
+    lassign [dict get $port_place $net] x y layer
+    set x [expr {$x > 0 ? $x - 0.15 : $x + 0.15}]
+    if {abs($x) > $edge - 1.0} {
+        if {$x > 0} {rect $layer [expr {$x - 0.15}] [expr {$y - 0.17}] $edge [expr {$y + 0.17}]} else {rect $layer -$edge [expr {$y - 0.17}] [expr {$x + 0.15}] [expr {$y + 0.17}]}
+    }
+    box values [internal $x] [internal $y] [internal $x] [internal $y]
+    label $net c $layer
     port make $index
     incr index
 }
