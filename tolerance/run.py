@@ -17,7 +17,7 @@ WORK = ROOT / "build" / "tolerance"
 TABLE = ROOT / "doc" / "tolerance.md"
 
 # Converter decks compare codes, block decks their main figure
-CODE_BENCHES = ["testmode", "ns_dc", "ns_sine"]
+CODE_BENCHES = ["ns_dc", "ns_sine", "testmode"]
 FIGURE_BENCHES = {"decision": ("time_ns", 0.02), "integrator": ("gain", 0.005)}
 
 
@@ -151,7 +151,7 @@ def main(argv):
     config, settings = write_config(args.benches)
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         runs = {(bench, name): pool.submit(simulate, path, bench, args.cores)
-                for bench in args.benches for name, path in (("normal", CONFIG), ("tight", config))}
+                for bench in args.benches for name, path in (("tight", config), ("normal", CONFIG))}
         folders = {key: future.result() for key, future in runs.items()}
 
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
