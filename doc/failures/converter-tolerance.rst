@@ -24,3 +24,9 @@ KLU converts the same codes as the default sparse solver in the whole-converter 
 at tt, ns_dc at tt, ss_cold and ff_hot) in half to two thirds of the CPU time, so those decks select
 it. The integrator deck does not, because with KLU its first pass had not finished after
 9.6 CPU-minutes against about 3 for the whole search with the sparse solver.
+
+After the integrator switches moved to low threshold (commit 0953bc6), ns_sine at tt at
+``reltol=1e-4`` with a 0.2 ns step gave the same 44 codes as at ``reltol=1e-5`` with a 0.1 ns
+step, in 15.5 CPU-minutes against 30, on the schematics. ns_sine now runs at ``reltol=1e-4``, and
+``make tolerance`` repeats the comparison for every deck that holds the comparator (the table is
+Simulator tolerance in the doc folder).

@@ -19,7 +19,7 @@ average of 0.8999 V, and the bench settles at 0.900 V at ff_hot too, so leakage 
 matters.
 
 The top-plate switches are now 8 um per device instead of 32 um. The tracking time constant is
-set by the 1 kOhm source and the array rather than by these switches, so the narrower switch
+set by the 1 kOhm source driving the array and by the CDAC's own switches, so the narrower switch
 still settles the array to 1/16 LSB 32 ns into the 50 ns sampling phase at ss_cold. Their drivers
 shrank with them. The divider is 8 x 96 um of res_high_po instead of 8 x 120 um, which draws
 1.17 uA at tt and 1.36 uA with ff devices and low resistors at -40 C. The decoupling is 16 units
@@ -61,6 +61,10 @@ the steady state.
 The same test-mode run on main at 0953bc6, with the drawn core simulated from its extraction and
 the other blocks from their schematics, gave a testmode_error of 0.625 LSB and a vcm_min_v of
 0.815 V at ss_cold with the 32 um switches, and 0 LSB and 0.853 V with the 8 um ones.
+
+The narrower switches and drivers save more than the divider adds. At tt the sampler bench
+delivers 7.86 uW from vdda and the references against 8.50 uW before, and ns_sine at tt on the
+schematics of abf6125 gave an analog power of 12.26 uW against 12.92 uW in the CI run of 46dcd8e.
 
 vcm still starts each converter run with the power-up dip, now to 0.84 V at ss_cold, because the
 charge comes from the CDAC's LSB-array nodes and not from the sampler. The larger decoupling

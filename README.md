@@ -24,7 +24,7 @@ Colshape is an 8-bit fully passive noise-shaping SAR ADC for SKY130, made for on
 | cdac | cells/cdac.sch | One side of the 4 + 4 split array of 50 fF cap_mim_m3_1 units, bridge capacitor, break-before-make bit cells |
 | integrator | cells/integrator.sch | C2 and C3 per side, switches ns1, ns2, r2 and r3, one non-overlap generator |
 | comparator | cells/comparator.sch | StrongARM with the main pair and the integrator pair in identical unit fingers |
-| nscore | cells/nscore.sch | Comparator with integrator and estimated wire loads, the core to be drawn |
+| nscore | cells/nscore.sch, layout/nscore.tcl | Comparator with integrator, the drawn core, simulated from its extracted layout |
 | srlatch | cells/srlatch.sch | NAND latch that holds each decision |
 | colshape | adc/colshape.spice | The converter top, with the logic in d_cosim behind XSPICE bridges |
 | sar_control | rtl/sar_control.sv | Frame counter, SAR register, noise-shaping phases, test mode, code and valid |
@@ -72,14 +72,16 @@ The same run printed a full-scale weight sum of 255.96, 255.98 and 255.94 units 
 
 ## Set-up
 
-You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with its d_cosim and Icarus support, xschem, Icarus Verilog and Python 3 with numpy, scipy and pytest. The project also needs `signoff`, the sign-off command installed on this machine. It judges every bench against the limits in signoff/colshape.limits.toml, and only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failures that are all listed in signoff/pending.
+You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with its d_cosim and Icarus support, xschem, Magic, Netgen, KLayout, Icarus Verilog and Python 3 with numpy, scipy and pytest. The project also needs `signoff`, the sign-off command installed on this machine. It judges every bench against the limits in signoff/colshape.limits.toml, and only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failures that are all listed in signoff/pending.
 
 ```
 make sim
 make test
 ```
 
-`make sim` builds every netlist and the logic, runs the whole converter in noise-shaping mode on an in-band sine at the typical corner, and prints the codes, their 8-sample averages against the ideal code, and the analog power. `make test` runs pytest and `signoff run` on every configuration in signoff/, and prints the pending list. CI runs `make test` through .ci/run.
+`make sim` builds every netlist, the core's layout (build/gds/nscore.gds, drawn by layout/nscore.tcl in Magic) and the logic, runs the whole converter in noise-shaping mode on an in-band sine at the typical corner, and prints the codes, their 8-sample averages against the ideal code, and the analog power. `make test` runs pytest and `signoff run` on every configuration in signoff/, and prints the pending list. CI runs `make test` through .ci/run.
+
+Two longer checks stay out of CI, and each writes its table into doc/. `make crossings` runs each block's shortest bench at four crossing corners (doc/crossings.md), and `make tolerance` runs every deck that holds the comparator again at a tenth of its reltol and half its time step and compares the codes (doc/tolerance.md).
 
 ## Open items
 
