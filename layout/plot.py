@@ -38,7 +38,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("gds", nargs="?", default="build/gds/nscore.gds")
     parser.add_argument("png", nargs="?", default="doc/nscore_layout.png")
-    parser.add_argument("--width", type=int, default=1600)
+    parser.add_argument("--width", type=int, default=1000)
     args = parser.parse_args()
 
     gds = Path(args.gds)

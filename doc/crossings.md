@@ -20,20 +20,47 @@ To add a bench, give it a `[[bench]]` entry in crossings/crossings.toml. A bench
 
 ## Results
 
-The figures below come from the run of `make crossings` on the design at commit 0953bc6. nscore was simulated from the extracted layout and every other block from its schematic, as the netlist table below the results shows. The run took 16.7 minutes with 2 runs at once, 33.4 minutes of runs in all.
+The figures below come from the run of `make crossings` on the design at commit d6af9c4. nscore was simulated from the extracted layout and every other block from its schematic, as the netlist table below the results shows. The run took 32.3 minutes with 2 runs at once, 64.5 minutes of runs in all.
 
 | Bench | Figure | Limit (row) | ss_cold_high_vdd | ff_hot_low_vdd | ss_cold_low_rc | ff_hot_high_rc |
 |---|---|---|---|---|---|---|
-| decision | time_ns, ns | at most 10 (decision_time) | failed, see below | 2.5348 | failed, see below | failed, see below |
-| decision | wrong_decisions | no row | failed, see below | 0 | failed, see below | failed, see below |
-| decision | energy_pj | no row | failed, see below | 0.99604 | failed, see below | failed, see below |
-| cdac | lsb_weight_error_pct, % | -1 to 1 (lsb_array_weight) | 0.20205 | 0.06888 | -0.082241 | 0.32272 |
-| cdac | full_scale_units | no row | 255.96 | 255.96 | 255.91 | 256 |
-| integrator | gain | 10.5 to 16 (integrator_gain) | failed, see below | failed, see below | failed, see below | failed, see below |
-| integrator | ntf_zero | 0.88 to 0.92 (ntf_zero) | failed, see below | failed, see below | failed, see below | failed, see below |
-| testmode | dc_error_lsb, LSB | at most 1 (testmode_error) | 0 | 0.5 | 0.875 | 0.5 |
-| testmode | offset_lsb, LSB | reported (testmode_offset) | 3 | 0.5 | 3.125 | 0.5 |
-| sampler | any figure | no row | failed, see below | failed, see below | failed, see below | failed, see below |
+| decision | time_ns, ns | at most 10 (decision_time) | 1.2037 | 0.85525 | 1.6794 | 0.74349 |
+| decision | wrong_decisions | no row | 0 | 0 | 0 | 0 |
+| decision | energy_pj | no row | 0.38673 | 0.37969 | 0.31762 | 0.47049 |
+| cdac | lsb_weight_error_pct, % | -1 to 1 (lsb_array_weight) | 0.19834 | 0.068082 | -0.084552 | 0.32122 |
+| cdac | full_scale_units | no row | 256.01 | 256 | 255.97 | 256.04 |
+| integrator | gain | 10.5 to 16 (integrator_gain) | 13.005 | 12.375 | 12.675 | 12.798 |
+| integrator | ntf_zero | 0.88 to 0.92 (ntf_zero) | 0.90366 | 0.90066 | 0.90127 | 0.90336 |
+| integrator | pair_ratio | no row | 14.736 | 14.115 | 14.447 | 14.514 |
+| integrator | share_loss | no row | 0.88252 | 0.87675 | 0.8773 | 0.8818 |
+| integrator | kickback_mv | no row | 13.671 | 21.873 | 16.949 | 17.494 |
+| testmode | dc_error_lsb, LSB | at most 1 (testmode_error) | 0 | 0 | 0 | 0 |
+| testmode | offset_lsb, LSB | reported (testmode_offset) | 0 | 0 | 0 | 0 |
+| testmode | vcm_min_v | no row | 0.86109 | 0.85239 | 0.86459 | 0.84889 |
+| sampler | error_30mv | no row | 4.1106e-06 | 4.1063e-06 | 4.1119e-06 | 4.1077e-06 |
+| sampler | error_3mv | no row | 4.1174e-06 | 4.1117e-06 | 4.1188e-06 | 4.1142e-06 |
+| sampler | error_sixteenth | no row | 4.1232e-06 | 4.1162e-06 | 4.1245e-06 | 4.1197e-06 |
+| sampler | late_closed | no row | 4.1016e-06 | 4.1017e-06 | 4.102e-06 | 4.1015e-06 |
+| sampler | late_delay_ns | no row | 1.964 | 2.103 | 2.597 | 1.738 |
+| sampler | late_open | no row | 4.1521e-06 | 4.1523e-06 | 4.1528e-06 | 4.1519e-06 |
+| sampler | lsb_min_v | no row | 0.082938 | 0.082926 | 0.08646 | 0.080118 |
+| sampler | lsb_n_lowest | no row | 0.20808 | 0.20545 | 0.21099 | 0.20184 |
+| sampler | lsb_p_lowest | no row | 0.082938 | 0.082926 | 0.08646 | 0.080118 |
+| sampler | settle_ns | no row | 23.028 | 16.087 | 24.332 | 19.572 |
+| sampler | top_closed | no row | 4.1002e-06 | 4.1001e-06 | 4.1002e-06 | 4.1001e-06 |
+| sampler | top_open | no row | 4.1502e-06 | 4.1502e-06 | 4.1502e-06 | 4.1501e-06 |
+| sampler | top_opening | no row | 4.1501e-06 | 4.1501e-06 | 4.1501e-06 | 4.1501e-06 |
+| sampler | tracking_tau_ns | no row | 2.9784 | 2.3382 | 3.0101 | 2.8207 |
+| sampler | vcm_after | no row | 0.9003 | 0.90014 | 0.90026 | 0.90027 |
+| sampler | vcm_average | no row | 0.90038 | 0.90026 | 0.90022 | 0.9004 |
+| sampler | vcm_before | no row | 0.90161 | 0.90116 | 0.90143 | 0.90134 |
+| sampler | vcm_dc_v | no row | 0.90038 | 0.90026 | 0.90022 | 0.9004 |
+| sampler | vcm_dip_mv | no row | 1.3171 | 1.0168 | 1.1759 | 1.0674 |
+| sampler | vcm_highest | no row | 0.90514 | 0.90572 | 0.90243 | 0.90601 |
+| sampler | vcm_lowest | no row | 0.8906 | 0.89594 | 0.88686 | 0.89823 |
+| sampler | vcm_min_v | no row | 0.8906 | 0.89594 | 0.88686 | 0.89823 |
+| sampler | vcm_ripple_mv | no row | 14.541 | 9.7799 | 15.567 | 7.7807 |
+| sampler | window_ns | no row | 50.006 | 50.008 | 50.003 | 50.01 |
 
 signoff wrote these netlists for the runs of each bench.
 
@@ -43,20 +70,4 @@ signoff wrote these netlists for the runs of each bench.
 | cdac | cdac schematic, sampler schematic |
 | integrator | cdac schematic, nscore extracted by Magic, sampler schematic, srlatch schematic |
 | testmode | cdac schematic, nscore extracted by Magic, sampler schematic, srlatch schematic |
-| sampler | none, no run got that far |
-
-These runs failed.
-
-| Bench | Corner | Failure |
-|---|---|---|
-| decision | ss_cold_high_vdd | signoff sim exited with 1 and said "the measure q_up, qn_up found nothing, and other figures rest on it; see build/crossings/decision/ss_cold_high_vdd/spec/decision/ss_cold_high_vdd/run.log" |
-| decision | ss_cold_low_rc | signoff sim exited with 1 and said "the measure q_up, qn_up found nothing, and other figures rest on it; see build/crossings/decision/ss_cold_low_rc/spec/decision/ss_cold_low_rc/run.log" |
-| decision | ff_hot_high_rc | signoff sim exited with 1 and said "the measure q_up, qn_up found nothing, and other figures rest on it; see build/crossings/decision/ff_hot_high_rc/spec/decision/ff_hot_high_rc/run.log" |
-| integrator | ss_cold_high_vdd | signoff sim exited with 1 and said "ngspice: exit code 1; see build/crossings/integrator/ss_cold_high_vdd/spec/integrator/ss_cold_high_vdd/run.log", and the deck said "a balance lies outside its bracket" |
-| integrator | ff_hot_low_vdd | signoff sim exited with 1 and said "ngspice: exit code 1; see build/crossings/integrator/ff_hot_low_vdd/spec/integrator/ff_hot_low_vdd/run.log", and the deck said "a balance lies outside its bracket" |
-| integrator | ss_cold_low_rc | signoff sim exited with 1 and said "ngspice: exit code 1; see build/crossings/integrator/ss_cold_low_rc/spec/integrator/ss_cold_low_rc/run.log", and the deck said "a balance lies outside its bracket" |
-| integrator | ff_hot_high_rc | signoff sim exited with 1 and said "ngspice: exit code 1; see build/crossings/integrator/ff_hot_high_rc/spec/integrator/ff_hot_high_rc/run.log", and the deck said "a balance lies outside its bracket" |
-| sampler | ss_cold_high_vdd | signoff sim exited with 2 and said "SIGNOFF ERROR: deck of bench sampler: there is no file benches/sampler.sp" |
-| sampler | ff_hot_low_vdd | signoff sim exited with 2 and said "SIGNOFF ERROR: deck of bench sampler: there is no file benches/sampler.sp" |
-| sampler | ss_cold_low_rc | signoff sim exited with 2 and said "SIGNOFF ERROR: deck of bench sampler: there is no file benches/sampler.sp" |
-| sampler | ff_hot_high_rc | signoff sim exited with 2 and said "SIGNOFF ERROR: deck of bench sampler: there is no file benches/sampler.sp" |
+| sampler | cdac schematic, sampler schematic |
