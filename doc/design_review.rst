@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed. The reviewers had only the specification and the plan, worked concrete cases through it by hand, and reported eight faults with a failing case each. The plan was fixed for every one, and no limit was eased. The table below keeps the result, with the test or run that covers each fault and what it gave. Unless a result says otherwise it comes from the CI run of commit 46dcd8e, with every block simulated from its schematic.
+The plan was reviewed before any circuit was designed. The reviewers had only the specification and the plan, worked concrete cases through it by hand, and reported eight faults with a failing case each. The plan was fixed for every one, and no limit was eased. The table below keeps the result, with the test or run that covers each fault and what it gave. Unless a result says otherwise it comes from the CI run of commit 1d38882, with nscore simulated from its extracted layout and the other blocks from their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -16,27 +16,27 @@ The plan was reviewed before any circuit was designed. The reviewers had only th
      - The dummy unit never sampled the input, so only 255 units sampled, zero input fell at code 127.5 and the gain was 255/256. An ideal loop then missed the noise-shaping DC row by 0.58 LSB against 0.5.
      - high
      - The dummy samples vs and then goes to vrefn on the p side and vrefp on the n side. All 256 units sample, zero lies on the 127/128 threshold and a step is 1.8 V/256. The benches and the measurement code use this one transfer.
-     - cdac bench prints ``full_scale_units``; ``tests/test_measure.py`` checks the transfer; ns_dc and testmode at every corner. Result: the sum of all weights is 255.96, 255.98 and 255.94 units at tt, ss_cold and ff_hot, and the dummy weighs 1.002 to 1.006 units. testmode converts its eight inputs with no error at all three corners, and ns_dc gives 0.107, 0.018 and 0.357 LSB.
+     - cdac bench prints ``full_scale_units``; ``tests/test_measure.py`` checks the transfer; ns_dc and testmode at every corner. Result: the sum of all weights is 256.00, 256.02 and 256.00 units at tt, ss_cold and ff_hot, and the dummy weighs 1.002 to 1.006 units. testmode converts its eight inputs with no error at all three corners, and ns_dc gives 0.107, 0.170 and 0.107 LSB.
    * - DR2
      - The bit cells could leave vs before the top plate opened. Each 10 ps of race through a 1 kOhm top-plate path loses 1.2% of the sampled charge, 1.3 LSB at -1 dBFS.
      - high
      - The sampler's delayed bottom-plate phase samp_late drives the bit cells of both CDACs, and every three-way switch breaks before it makes.
-     - testmode with inputs out to 0.9 of full scale of each sign, ns_dc at -1 dBFS, every corner. Result: testmode, with inputs from code 13 to code 242, shows no code error and no offset at tt, ss_cold and ff_hot. ns_dc at -1 dBFS of each sign gives 0.107, 0.018 and 0.357 LSB against 0.5.
+     - testmode with inputs out to 0.9 of full scale of each sign, ns_dc at -1 dBFS, every corner. Result: testmode, with inputs from code 13 to code 242, shows no code error and no offset at tt, ss_cold and ff_hot. ns_dc at -1 dBFS of each sign gives 0.107, 0.170 and 0.107 LSB against 0.5.
    * - DR3
      - r2 and r3 were outside the non-overlap generator. An overlap of 100 to 300 ps at ff_hot took the zero to 0.87 and g down by 3%.
      - high
      - One generator in the integrator orders r2 open, ns1, ns2, r2 closed, with r3 for test mode.
-     - integrator bench driven through the block's own generator from one clock edge, ntf_zero at every corner. Result: the zero is 0.902 at tt and ff_hot. At ss_cold it is 0.985 and the row is missed, because the standard-threshold ns2 and r3 gates barely conduct at mid-rail at 1.71 V and -40 C. This stays open in signoff/pending.
+     - integrator bench driven through the block's own generator from one clock edge, ntf_zero at every corner. Result: the zero is 0.902, 0.903 and 0.901 at tt, ss_cold and ff_hot. The first run had missed it at ss_cold (0.985) because the switches were standard-threshold, which R2 below repaired.
    * - DR4
      - One balance search reads g times (1 + Vos/Vbal), and the input-referred offset (27 to 63 mV sigma) is larger than the 18 mV balance, so the gain row would pass or fail on offset.
      - high
      - Two searches per sample at residues +R and -R give the pair ratio from differences. The first-sharing loss is read from node voltages and the mean balance is the offset.
-     - integrator bench with its bracketed search, 5 mismatch samples at every corner. Result: the bench now brackets each balance and converges in eight passes, as the failure note Gain search that did not settle describes. The mean balances of the mismatch samples lie between -45 and +52 mV at tt, and the gain is 11.81 to 13.93 at tt and 11.89 to 13.73 at ff_hot. At ss_cold it is 1.84 to 2.59 and missed, because the first sharing keeps only 0.14 to 0.19 of the residue.
+     - integrator bench with its bracketed search, 5 mismatch samples at every corner. Result: every one of the 18 runs converges. The mean balances of the mismatch samples lie between -52.2 and +15.7 mV at the top plates, and the gain stays between 11.87 and 14.13 over all corners and samples.
    * - DR5
      - Kickback of the 15x pair onto the floating C3 lowers its overdrive at ss_cold, so g falls to about 12.4, and to 11.4 at the worst mismatch sample.
      - medium
      - The finger count is set from the extracted g at ss_cold, centred near 13, and the unit finger keeps kickback onto C3 near 3 mV.
-     - integrator bench at ss_cold and ff_hot with mismatch. Result: with 15 fingers the nominal gain is 12.53 at tt and 12.51 at ff_hot. The comparator kicks the common mode of C3 down by 12.8, 17.5 and 23.2 mV per firing at ss_cold, tt and ff_hot, against about 3 mV in the plan. The bench drives the top plates and takes vcm from an ideal source, so the gain in the converter's own conditions is still open in signoff/pending.
+     - integrator bench at ss_cold and ff_hot with mismatch. Result: with 15 fingers and the gain measured in the converter's own conditions (R4 below), the nominal gain is 12.76, 12.84 and 12.54 at tt, ss_cold and ff_hot, and the lowest sample is 11.87. The kickback onto C3 is 17.5, 13.1 and 22.8 mV per firing at tt, ss_cold and ff_hot, well above the plan's 3 mV, and the gain is centred with it included.
    * - DR6
      - The comparator was budgeted at 1 mV rms and 0.6 pJ together, but with the main pair carrying a sixteenth of the current its noise is 3 to 5 mV at 0.6 pJ.
      - medium
@@ -51,4 +51,64 @@ The plan was reviewed before any circuit was designed. The reviewers had only th
      - The CI estimate left out the search benches and assumed a fast simulation rate.
      - medium
      - testmode converts its eight inputs in one run, ns_dc uses two levels, the integrator searches by bracketed false position inside one run, and each bench's time limit comes from the rate measured on the first whole converter.
-     - CI wall time and the measured whole-converter rate. Result: CI on a clean clone took 47 minutes of wall time and 190 CPU-minutes on 8 cores. The whole converter simulates 0.61 us per CPU-minute at ``reltol=1e-5`` with KLU (ns_sine, 22.2 us in 36 CPU-minutes) and about 0.9 us per CPU-minute at ``reltol=1e-4`` (testmode). Each bench's time limit is at least twice its time in that run. On 2 cores the same CPU time would take about 95 minutes, inside the 120-minute limit but not by the margin the project wants, so CI time stays in signoff/pending.
+     - CI wall time and the measured whole-converter rate. Result: CI on a clean clone of commit 1d38882 took 60 minutes of wall time and 276 CPU-minutes on 8 cores, with other simulations running beside it at lower priority. The longest runs were ns_dc at about 22 minutes and ns_sine at about 20 minutes each, with eight runs at once. CI time stays in signoff/pending against the 30-minute aim.
+
+Corners and mismatch
+--------------------
+
+A second set of faults came from the first full run at every corner with mismatch, with every block still simulated from its schematic. Each was repaired without easing a limit. The results below come from the CI run of commit 1d38882, with nscore simulated from its extracted layout and the other blocks from their schematics, unless a result names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its result
+   * - R1
+     - The whole-converter decks ran at ngspice's default tolerance. At ss_cold the test-mode deck converted the held input of code 13 as 13, 13, 13, 10 and 21 in five frames, and 242 as 237, because integration error on the comparator's integration nodes decided inputs near a balance.
+     - high
+     - Every deck that holds the comparator sets its own ``reltol`` and step (testmode and ns_sine 1e-4 with a 0.2 ns step, ns_dc, decision and integrator 1e-5), chosen so that a tenth of the tolerance and half the step change no code. ``make tolerance`` repeats that comparison and writes the table Simulator tolerance in the doc folder. The failure note Whole-converter codes set by the simulator tolerance has the runs that chose each setting.
+     - testmode, ns_dc and ns_sine at every corner in CI, and ``make tolerance``. Result: testmode converts its eight inputs with no error and no offset at tt, ss_cold and ff_hot, ns_dc gives 0.107, 0.170 and 0.107 LSB, and ns_sine 0.134 LSB rms at tt. The tightened runs of the failure note left every code unchanged. A full ``make tolerance`` run of this commit had not finished when these results were written, so its table is not yet in the doc folder.
+   * - R2
+     - ns1, ns2, r2 and r3 were standard-threshold transmission gates carrying mid-rail voltages. At ss_cold ns1 and r2 were about 1.1 MOhm and ns2 0.45 MOhm at 0.9 V, so the first sharing kept 0.15 of the residue instead of 8/9, the zero read 0.963 and r3 could not clear C3 in its half cycle.
+     - high
+     - The four switches are low-threshold transmission gates (ns1, ns2 and r2 0.42/0.15 um N with 0.84/0.35 um P, r3 1/0.15 um N with 2/0.35 um P), and C2 was trimmed from 4.85 to 4.6 um units for their junctions and the extracted wiring. The failure note Integrator switches at the slow crossing corners has the crossing runs.
+     - integrator bench at every corner, and its run at the four crossing corners of ``make crossings``. Result: the first sharing keeps 0.880, 0.881 and 0.877 of the residue at tt, ss_cold and ff_hot, the zero is 0.902, 0.903 and 0.901, and the crossing corners give 0.901 to 0.904 (doc/crossings.md, run of commit d6af9c4).
+   * - R3
+     - The gain bench could not give g. Its secant search started from fixed points and ran six passes, so 10 of 15 runs printed no gain, and at ss_cold its standard-threshold top-plate drive switch passed 29.6 mV of a 70 mV residue, which made g read 33.
+     - high
+     - Each balance is found by Illinois false position inside a fixed bracket in eight passes, the imbalance is read before the latch conducts, a run whose balance leaves its bracket, whose comparator does not fire, whose readings fail or whose last step exceeds 200 uV exits with an error, and every figure checks that its measure ran. The zero comes from the difference of a +R and a -R frame. The failure note Gain search that did not settle gives the causes.
+     - integrator bench, 5 mismatch samples at every corner, and ``tests/test_integrator_search.py``, which runs the bench's own search on a stand-in circuit with a known pair ratio, offset, sharing loss and zero. Result: all 18 runs print their figures. The mean balance of the samples, the input-referred offset, lies between -52.2 and +15.7 mV. Each of the 18 runs took about 5 minutes of wall time in CI, with eight runs at once on 8 cores.
+   * - R4
+     - g was measured with driven top plates and an ideal 0.90 V vcm, while in the converter the top plates float after the sampler's switches open and vcm comes from the divider, 30 to 90 mV lower. g read 12.3 to 12.5, below the middle of its window, and the kickback onto C3 was 13 to 23 mV per firing.
+     - high
+     - The bench holds the sampler and both CDAC sides. Every residue and every trial balance is a sampled input, so the top plates float through the sharing and the firing and vcm is the sampler's own. The failure note Integrator gain measured away from the converter's conditions gives the change. g sits near 13 with 15 fingers on the extracted core, so the finger count stays at 15. The kickback was not cut, because g with it is already centred. The layout shields the C3 plates, after the first drawing coupled the ns2 and r2 lines into them (failure note Clock and switch lines coupling into the extracted core).
+     - integrator bench at every corner with 5 mismatch samples, on the extracted core. Result: nominal g is 12.76, 12.84 and 12.54 at tt, ss_cold and ff_hot, and the samples lie between 11.98 and 13.81 at tt, 11.87 and 14.13 at ss_cold and 11.88 and 13.47 at ff_hot. The kickback onto C3 is 17.5, 13.1 and 22.8 mV per firing, and the bench's lowest vcm is 0.892 to 0.899 V.
+   * - R5
+     - vcm sat at 0.865 V at tt and 0.81 V at ss_cold instead of 0.90 V and fell about 9 mV at every conversion start, because the four 32 um top-plate switches drew their channel charge from it, and at ss_cold one LSB-array node reached 0.12 V near code 13.
+     - medium
+     - The top-plate switches are 8 um and their drivers shrank with them, the divider is 8 x 96 um of res_high_po, and the decoupling is 16 units of 1.25 pF. The whole-converter benches print ``vcm_min_v``. The failure note vcm pulled by the top-plate switches and the power-up charge has the runs. What is left is the power-up charge of the floating LSB-array nodes, which comes from the CDAC and is drawn once.
+     - testmode at every corner, ns_dc and ns_sine, and the sampler bench. Result: vcm_min_v in testmode is 0.868, 0.853 and 0.860 V at tt, ss_cold and ff_hot, and ns_dc's lowest vcm is 0.863, 0.844 and 0.859 V, and ns_sine's 0.869 V at tt. The sampler bench's dip at a conversion start is under 1.4 mV at every crossing corner. Its tracking time constant at ss_cold, 3.9 ns against 2.5 ns in the plan, stays in signoff/pending, although the array still settles to 1/16 LSB 32 ns into the 50 ns sampling phase.
+
+Second review of the plan
+-------------------------
+
+A second reading of the plan against the specification found one more fault, before the core was drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its result
+   * - SR1
+     - No configuration checked or extracted the drawn core. With one configuration of kind models, a layout with a swapped C3 connection or with parasitics that moved g to 17 would have passed, because the integrator, decision and converter benches ran on the schematic.
+     - high
+     - signoff/nscore.toml of kind analog holds the drawn core, so DRC, LVS and extraction run on every landing, and its decision_time row runs on the extracted core with the SR latch's input capacitance as load. In signoff/colshape.toml nscore has its layout key, so the integrator, decision and converter benches simulate the extracted core. The model will take a and g from the same integrator bench.
+     - ``signoff run signoff/nscore.toml`` in CI and its planted layout fault, one integrator-pair finger whose gate is on the main input, which must fail LVS. Result: nscore passes DRC, LVS and extraction, its decision_time is 0.91, 1.60 and 0.70 ns at tt, ss_cold and ff_hot, and the planted finger fault fails LVS, so signoff/nscore.toml ends in SIGNOFF PASS.

@@ -49,26 +49,42 @@ A code step is 1.8 V/256 of differential input, and the ideal code of an input v
 
 ## Results
 
-The figures below come from the CI run of commit 46dcd8e on a clean clone (`bash .ci/run`, which calls `signoff run signoff/colshape.toml`). Every block was simulated from its schematic netlist with its estimated wire loads. None comes from an extracted layout, because the core is not drawn yet, and none from the model, which is not built yet. Rows that are missed or not built stand in signoff/pending.
+The figures below come from the CI run of commit 1d38882 on a clean clone (`bash .ci/run`, which runs `signoff run` on signoff/colshape.toml and signoff/nscore.toml). nscore, the drawn core, was simulated from its layout as Magic extracts it, with capacitance only. The sampler, both CDAC sides and the SR latch were simulated from their schematics, the CDAC with its estimated plate parasitics. signoff's own tables call every colshape.toml figure "schematic", but the netlists of those runs hold the extracted core. The logic ran as RTL. No figure comes from the model yet. Rows that are missed or not built stand in signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Source |
 |---|---|---|---|---|---|---|
-| ns_function_typical, LSB rms | at most 0.5 | 0.271 | | | ns_sine | schematic |
-| analog_power, uW | at most 30 (stretch 15) | 12.92 | | | ns_sine | schematic |
-| ns_function, LSB | at most 0.5 | 0.107 | 0.018 | 0.357 | ns_dc | schematic |
-| testmode_error, LSB | at most 1 | 0 | 0 | 0 | testmode | schematic |
-| testmode_offset, LSB | reported | 0 | 0 | 0 | testmode | schematic |
-| decision_time, ns | at most 10 | 0.64 | 0.90 | 0.50 | decision | schematic |
-| lsb_array_weight, % | -1 to 1 | 0.126 | 0.200 | 0.065 | cdac | schematic |
-| integrator_gain, 5 samples | 10.5 to 16 | 11.81 to 13.93 | 1.84 to 2.59, missed | 11.89 to 13.73 | integrator | schematic |
-| ntf_zero | 0.88 to 0.92 | 0.902 | 0.985, missed | 0.902 | integrator | schematic |
+| ns_function_typical, LSB rms | at most 0.5 | 0.134 | | | ns_sine | extracted core |
+| analog_power, uW | at most 30 (stretch 15) | 13.82 | | | ns_sine | extracted core |
+| ns_function, LSB | at most 0.5 | 0.107 | 0.170 | 0.107 | ns_dc | extracted core |
+| testmode_error, LSB | at most 1 | 0 | 0 | 0 | testmode | extracted core |
+| testmode_offset, LSB | reported | 0 | 0 | 0 | testmode | extracted core |
+| decision_time, ns | at most 10 | 0.96 | 1.68 | 0.74 | decision | extracted core, SR latch schematic |
+| decision_time (nscore.toml), ns | at most 10 | 0.91 | 1.60 | 0.70 | decision | extracted core alone |
+| lsb_array_weight, % | -1 to 1 | 0.125 | 0.198 | 0.064 | cdac | schematic |
+| integrator_gain, nominal | 10.5 to 16 | 12.76 | 12.84 | 12.54 | integrator | extracted core |
+| integrator_gain, 5 samples | 10.5 to 16 | 11.98 to 13.81 | 11.87 to 14.13 | 11.88 to 13.47 | integrator | extracted core |
+| ntf_zero | 0.88 to 0.92 | 0.902 | 0.903 | 0.901 | integrator | extracted core |
 | logic_bench, failures | 0 | 0 | | | logic | RTL in Icarus |
 | logic_reset, unknown outputs | 0 | 0 | | | logic_reset | RTL in Icarus |
 | sndr, dB | at least 62 | not built | | | model | |
 | model_agreement, LSB rms | at most 0.3 | not built | | | agreement | |
 | logic slack and routing | no negative slack, no violation | not built | | | flow | |
 
-The same run printed a full-scale weight sum of 255.96, 255.98 and 255.94 units at tt, ss_cold and ff_hot (cdac bench), and a comparator energy of 0.27, 0.23 and 0.33 pJ per decision at 1 mV (decision bench). The integrator's gain is missed at ss_cold because its standard-threshold switches barely conduct at mid-rail at 1.71 V and -40 C, so the first sharing keeps 0.14 to 0.19 of the residue instead of 8/9.
+The same run printed these figures, which have no row of their own.
+
+| Figure | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|
+| Comparator offset at the top plates, 5 samples, mV | -51.5 to +15.0 | -52.2 to +15.7 | -51.2 to +14.3 | integrator |
+| First sharing, fraction of the residue kept | 0.880 | 0.881 | 0.877 | integrator |
+| Kickback onto C3 per firing, mV | 17.5 | 13.1 | 22.8 | integrator |
+| Lowest vcm, V | 0.868 | 0.853 | 0.860 | testmode |
+| Lowest vcm, V | 0.863 | 0.844 | 0.859 | ns_dc |
+| Full-scale sum of all weights, units | 256.00 | 256.00 | 256.00 | cdac |
+| Comparator energy per decision at 1 mV, pJ | 0.37 | 0.32 | 0.47 | decision |
+
+ns_sine's lowest vcm at tt was 0.869 V. The layout of the core (layout/nscore.tcl) is 92.9 by 94.2 um, and doc/nscore_layout.png shows it.
+
+![nscore layout](doc/nscore_layout.png)
 
 ## Set-up
 
