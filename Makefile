@@ -10,7 +10,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 
-.PHONY: all netlists gds rtl sim test pytest signoff tolerance clean
+.PHONY: all netlists gds rtl sim test pytest signoff tolerance records clean
 
 all: netlists rtl gds
 
@@ -48,6 +48,9 @@ build/rtl/%_tb.vvp: rtl/sar_control.sv tests/rtl/%_tb.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -s $*_tb -o $@ $^
 
+# add the frame model to the logic bench
+build/rtl/sar_control_tb.vvp: tests/rtl/sar_frame_model.sv
+
 sim: all
 	$(PYTHON) benches/make_sim.py
 
@@ -78,3 +81,8 @@ clean:
 # compare every comparator deck at a tenth of its reltol and half its step
 tolerance: all
 	$(PYTHON) tolerance/run.py
+
+# long model records, outside CI, from the model bench's parameters at tt and at the worst corner
+records:
+	$(PYTHON) -m model.records all --output doc/records --parameters doc/records/parameters_tt.toml
+	$(PYTHON) -m model.records spectrum --output doc/records/worst --parameters doc/records/parameters_worst.toml

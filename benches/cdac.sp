@@ -88,7 +88,12 @@ let lsb_weight_error_pct = (step_lsb_array / step4 - 1) * 100
 let full_scale_units = (step_lsb_array + step4 + step5 + step6 + step7) / (step4 / 16)
 let dummy_units = step_dummy / (step4 / 16)
 let d0_units = step0 / (step4 / 16)
+let d1_units = step1 / (step4 / 16)
+let d2_units = step2 / (step4 / 16)
 let d3_units = step3 / (step4 / 16)
+let d4_units = step4 / (step4 / 16)
+let d5_units = step5 / (step4 / 16)
+let d6_units = step6 / (step4 / 16)
 let d7_units = step7 / (step4 / 16)
 let lsb_step_mv = -1000 * step4 / 16
 
@@ -108,7 +113,12 @@ echo "lsb_weight_error_pct = $&lsb_weight_error_pct"
 echo "full_scale_units = $&full_scale_units"
 echo "dummy_units = $&dummy_units"
 echo "d0_units = $&d0_units"
+echo "d1_units = $&d1_units"
+echo "d2_units = $&d2_units"
 echo "d3_units = $&d3_units"
+echo "d4_units = $&d4_units"
+echo "d5_units = $&d5_units"
+echo "d6_units = $&d6_units"
 echo "d7_units = $&d7_units"
 echo "lsb_step_mv = $&lsb_step_mv"
 echo "settle_d7_fall_ns = $&settle_d7_fall_ns"

@@ -29,6 +29,15 @@ meas tran power avg delivered from=2.2u to=22.2u
 let analog_power_uw = power * 1e6
 print analog_power_uw
 
+* split between the analog supply and the references
+let supply_delivered = -v(vdda) * i(vdda)
+let reference_delivered = -(v(refp_source) * i(vrefp_source) + v(refn_source) * i(vrefn_source))
+meas tran supply_power avg supply_delivered from=2.2u to=22.2u
+meas tran reference_power avg reference_delivered from=2.2u to=22.2u
+let supply_power_uw = supply_power * 1e6
+let reference_power_uw = reference_power * 1e6
+print supply_power_uw reference_power_uw
+
 set wr_singlescale
 set wr_vecnames
 wrdata codes.txt v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(valid) v(sinp) v(sinn)

@@ -3,150 +3,227 @@
 
 module sar_control_tb;
 
+    localparam logic [31:0] DECISION_SEED = 32'h2F6E_9A31;
+    localparam integer      FRAME_CYCLES = 10;
+    localparam integer      REPORTED_MISMATCHES = 20;
+
     logic       clk = 1'b0;
-    logic       rst_n;
+    logic       rst_n = 1'b1;
     logic       test_mode = 1'b0;
     logic       dec = 1'b0;
+
     logic       samp, comp_clk, share_top, share_c3, hold, valid, dec_out;
     logic [7:0] dac, code;
-
-    integer failures = 0;
-    integer frames = 0;
-    integer comp_pulses = 0;
-    integer top_pulses = 0;
-    integer c3_pulses = 0;
-    real    level = 0.0;
-    logic   last_decision = 1'b0;
-    logic   [7:0] last_code = 8'd0;
-    logic   watching = 1'b0;
-    logic   next_mode = 1'b0;
+    logic       model_samp, model_comp_clk, model_share_top, model_share_c3, model_hold;
+    logic       model_valid, model_dec_out;
+    logic [7:0] model_dac, model_code;
 
     sar_control dut (.*);
 
+    sar_frame_model model (
+        .clk       (clk),
+        .rst_n     (rst_n),
+        .test_mode (test_mode),
+        .dec       (dec),
+        .samp      (model_samp),
+        .dac       (model_dac),
+        .comp_clk  (model_comp_clk),
+        .share_top (model_share_top),
+        .share_c3  (model_share_c3),
+        .hold      (model_hold),
+        .code      (model_code),
+        .valid     (model_valid),
+        .dec_out   (model_dec_out)
+    );
+
+    wire [22:0] outputs = {samp, dac, comp_clk, share_top, share_c3, hold, code, valid, dec_out};
+    wire [22:0] expected = {model_samp, model_dac, model_comp_clk, model_share_top, model_share_c3,
+                            model_hold, model_code, model_valid, model_dec_out};
+
+    integer failures = 0;
+    integer comparisons = 0;
+    logic   checking = 1'b0;
+
+    // Rising edges at 25 ns plus whole periods
     always #25 clk = ~clk;
 
     task automatic fail(input string what);
         failures++;
-        $display("FAIL at %0.1f ns: %s", $realtime, what);
+        if (failures <= REPORTED_MISMATCHES) $display("FAIL at %0.1f ns: %s", $realtime, what);
+        if (failures == REPORTED_MISMATCHES) $display("further failures are counted, not printed");
     endtask
 
-    // Reduce with XOR to find x or z, because Icarus 13 takes $isunknown of a
-    // concatenation as true inside an if condition.
-    function automatic logic unknown(input logic [22:0] outputs);
-        return (^outputs) === 1'bx;
+    function automatic string describe(input logic [22:0] value);
+        return $sformatf("samp %b dac %b comp_clk %b share_top %b share_c3 %b hold %b code %b valid %b dec_out %b",
+                         value[22], value[21:14], value[13], value[12], value[11], value[10],
+                         value[9:2], value[1], value[0]);
     endfunction
 
-    // Compare like an ideal comparator in the low half
-    always @(posedge comp_clk) #2 dec = level >= dac;
-
-    // Change the mode in the low half of N, clear of every edge that samples it
-    always @(negedge clk) if (valid) test_mode = next_mode;
-
-    // Count gated clock pulses
-    always @(posedge comp_clk) comp_pulses++;
-    always @(posedge share_top) top_pulses++;
-    always @(posedge share_c3) c3_pulses++;
-
-    // Flag unknown outputs once reset is applied
-    always @(clk or samp or dac or comp_clk or share_top or share_c3 or hold or code or valid or dec_out)
-        if (watching && unknown({samp, dac, comp_clk, share_top, share_c3, hold, code, valid, dec_out}))
-            fail($sformatf("unknown output %b", {samp, dac, comp_clk, share_top, share_c3, hold, code, valid, dec_out}));
-
-    // Check one cycle in its high and low halves
-    task automatic check_cycle(input integer cycle, input logic test, input logic [7:0] expected_dac);
-        logic bit_cycle, last;
-        bit_cycle = cycle >= 1 && cycle <= 8;
-        last = cycle == 9;
-        #12.5;
-        if (samp !== (cycle == 0)) fail($sformatf("samp %b in cycle %0d", samp, cycle));
-        if (comp_clk !== 1'b0) fail($sformatf("comp_clk high in high half of cycle %0d", cycle));
-        if (share_top !== last) fail($sformatf("share_top %b in high half of cycle %0d", share_top, cycle));
-        if (share_c3 !== 1'b0) fail($sformatf("share_c3 high in high half of cycle %0d", cycle));
-        if (valid !== last) fail($sformatf("valid %b in cycle %0d", valid, cycle));
-        if (hold !== test) fail($sformatf("hold %b in cycle %0d", hold, cycle));
-        if (unknown({samp, dac, comp_clk, share_top, share_c3, hold, code, valid, dec_out}))
-            fail($sformatf("unknown output in cycle %0d", cycle));
-        if (cycle < 9 && code !== last_code) fail($sformatf("code changed in cycle %0d", cycle));
-        if (dec_out !== last_decision) fail($sformatf("dec_out %b in cycle %0d", dec_out, cycle));
-        if (bit_cycle && dac !== expected_dac)
-            fail($sformatf("dac %b, expected %b in cycle %0d", dac, expected_dac, cycle));
-        #25;
-        if (comp_clk !== bit_cycle) fail($sformatf("comp_clk %b in low half of cycle %0d", comp_clk, cycle));
-        if (share_top !== 1'b0) fail($sformatf("share_top high in low half of cycle %0d", cycle));
-        if (share_c3 !== (last && !test)) fail($sformatf("share_c3 %b in low half of cycle %0d", share_c3, cycle));
-        if (samp !== (cycle == 0)) fail($sformatf("samp %b in low half of cycle %0d", samp, cycle));
-        if (valid !== last) fail($sformatf("valid %b in low half of cycle %0d", valid, cycle));
-        #12.5;
-    endtask
-
-    // Convert one sample and check the frame
-    task automatic convert(input real value, input logic test, input logic next_test);
-        logic [7:0] trial, expected;
-        logic       decision;
-        integer     cycle;
-        level = value;
-        next_mode = next_test;
-        expected = value < 0.0 ? 8'd0 : value >= 255.0 ? 8'd255 : 8'($rtoi(value));
-        comp_pulses = 0;
-        top_pulses = 0;
-        c3_pulses = 0;
-        trial = 8'b1000_0000;
-        for (cycle = 0; cycle < 10; cycle++) begin
-            check_cycle(cycle, test, trial);
-            if (cycle >= 1 && cycle <= 8) begin
-                decision = value >= trial;
-                last_decision = decision;
-                trial[8 - cycle] = decision;
-                if (cycle < 8) trial[7 - cycle] = 1'b1;
+    // Compare every output with the model on a 1 ns grid, clear of every edge
+    initial begin
+        #0.5;
+        forever begin
+            if (checking) begin
+                comparisons++;
+                if (outputs !== expected)
+                    fail($sformatf("cycle %0d\n  rtl   %s\n  model %s", model.cycle,
+                                   describe(outputs), describe(expected)));
             end
+            #1;
         end
-        if (code !== expected) fail($sformatf("code %0d, expected %0d for %f", code, expected, value));
-        if (comp_pulses != 8) fail($sformatf("%0d comp_clk pulses", comp_pulses));
-        if (top_pulses != 1) fail($sformatf("%0d share_top pulses", top_pulses));
-        if (c3_pulses != (test ? 0 : 1)) fail($sformatf("%0d share_c3 pulses", c3_pulses));
-        last_code = expected;
-        $display("%s mode, input %6.2f LSB, code %3d", test ? "test" : "noise-shaping", value, code);
-        frames++;
+    end
+
+    // Count gated clock pulses to catch glitches between grid points
+    integer rtl_pulses[3] = '{0, 0, 0};
+    integer model_pulses[3] = '{0, 0, 0};
+
+    always @(posedge comp_clk) rtl_pulses[0]++;
+    always @(posedge share_top) rtl_pulses[1]++;
+    always @(posedge share_c3) rtl_pulses[2]++;
+    always @(posedge model_comp_clk) model_pulses[0]++;
+    always @(posedge model_share_top) model_pulses[1]++;
+    always @(posedge model_share_c3) model_pulses[2]++;
+
+    always @(negedge clk or posedge clk) if (checking) begin
+        #24;
+        if (rtl_pulses[0] != model_pulses[0] || rtl_pulses[1] != model_pulses[1]
+                || rtl_pulses[2] != model_pulses[2])
+            fail($sformatf("gated clock pulses comp_clk %0d share_top %0d share_c3 %0d, model %0d %0d %0d",
+                           rtl_pulses[0], rtl_pulses[1], rtl_pulses[2],
+                           model_pulses[0], model_pulses[1], model_pulses[2]));
+    end
+
+    // Draw decisions from a fixed-seed xorshift generator
+    logic [31:0] generator = DECISION_SEED;
+    logic        ideal_comparator = 1'b0;
+    real         level = 0.0;
+
+    function automatic logic draw();
+        generator ^= generator << 13;
+        generator ^= generator >> 17;
+        generator ^= generator << 5;
+        return generator[31];
+    endfunction
+
+    // Decide like the comparator in the low half, and move dec again in the high half in random mode
+    always @(negedge clk) begin
+        #3;
+        if (ideal_comparator) dec = level >= dac;
+        else                  dec = draw();
+    end
+
+    always @(posedge clk) begin
+        #10;
+        if (!ideal_comparator) dec = draw();
+    end
+
+    // Coverage of the run
+    integer frames[2] = '{0, 0};
+    integer shared_frames = 0;
+    integer mode_changes = 0;
+    integer frame_resets = 0;
+
+    always @(negedge clk) if (checking && valid) frames[hold]++;
+    always @(posedge share_c3) if (checking) shared_frames++;
+
+    // Wait for a given cycle of the frame, then for its high or low half
+    // Read the model's cycle 1 ns after the edge, because at the edge itself it races the model.
+    task automatic wait_for(input integer cycle, input logic low_half);
+        do begin
+            @(posedge clk);
+            #1;
+        end while (model.cycle != cycle);
+        if (low_half) @(negedge clk);
     endtask
 
-    real inputs[8] = '{0.0, 255.9, 127.5, 128.0, 37.3, 200.8, 1.0, 254.2};
+    task automatic run_frames(input integer count);
+        repeat (count * FRAME_CYCLES) @(posedge clk);
+    endtask
+
+    task automatic set_mode(input logic mode);
+        if (test_mode !== mode) mode_changes++;
+        test_mode = mode;
+    endtask
+
+    // Convert a level with the ideal comparator and check the code
+    task automatic convert(input real value);
+        logic [7:0] ideal;
+        ideal = value < 0.0 ? 8'd0 : value >= 255.0 ? 8'd255 : 8'($rtoi(value));
+        level = value;
+        wait_for(FRAME_CYCLES - 1, 1'b1);
+        wait_for(FRAME_CYCLES - 1, 1'b0);
+        #5;
+        if (code !== ideal) fail($sformatf("code %0d for level %0.2f, expected %0d", code, value, ideal));
+    endtask
+
+    real levels[8] = '{0.0, 255.9, 127.5, 128.0, 37.3, 200.8, 1.0, 254.2};
 
     initial begin
-        // Hold reset over a few clocks
+        // Reset with the clock running and test mode asserted
+        #2;
+        test_mode = 1'b1;
         rst_n = 1'b0;
-        #1;
-        watching = 1'b1;
-        if (unknown({samp, dac, comp_clk, share_top, share_c3, hold, code, valid, dec_out}))
-            fail("unknown output in reset");
-        if ({samp, dac, comp_clk, share_top, share_c3, hold, code, valid, dec_out} !== '0)
-            fail("output not zero in reset");
-        repeat (3) @(posedge clk);
+        checking = 1'b1;
+        run_frames(1);
 
-        // Release reset in a low half
+        // Release in a low half and convert in noise-shaping mode
+        $display("noise-shaping mode with random decisions");
+        set_mode(1'b0);
         @(negedge clk);
-        rst_n = 1'b1;
-        @(posedge clk);
+        #5 rst_n = 1'b1;
+        run_frames(60);
 
-        // Convert in noise-shaping mode, then in test mode
-        foreach (inputs[i]) convert(inputs[i], 1'b0, i == 7);
-        foreach (inputs[i]) convert(inputs[i], 1'b1, i != 7);
-        convert(99.0, 1'b0, 1'b0);
+        // Enter test mode at the frame boundary
+        $display("test mode with random decisions");
+        wait_for(FRAME_CYCLES - 1, 1'b1);
+        #5 set_mode(1'b1);
+        run_frames(60);
 
-        // Reset in the middle of a frame
-        #130;
-        rst_n = 1'b0;
-        #1;
-        if ({samp, dac, comp_clk, share_top, share_c3, hold, code, valid, dec_out} !== '0)
-            fail("output not zero after reset in a frame");
-        @(negedge clk);
-        @(negedge clk);
-        rst_n = 1'b1;
-        last_decision = 1'b0;
-        last_code = 8'd0;
-        @(posedge clk);
-        convert(12.0, 1'b0, 1'b0);
+        // Change the mode in every half cycle of the frame, both ways
+        $display("mode changes in every half cycle");
+        for (int pass = 0; pass < 2; pass++) begin
+            for (int position = 0; position < 2 * FRAME_CYCLES; position++) begin
+                wait_for(position / 2, position % 2);
+                #5 set_mode(!test_mode);
+                run_frames(2);
+            end
+            run_frames(1);
+            #5 set_mode(!test_mode);
+            run_frames(1);
+        end
 
-        $display("converted %0d frames", frames);
+        // Reset in every half cycle of the frame, for a varied time
+        $display("reset in every half cycle");
+        for (int position = 0; position < 2 * FRAME_CYCLES; position++) begin
+            wait_for(position / 2, position % 2);
+            #7 rst_n = 1'b0;
+            frame_resets++;
+            if (position % 3 == 0) set_mode(!test_mode);
+            #(10 + 25 * (position % 5)) rst_n = 1'b1;
+            run_frames(2);
+        end
+
+        // Convert known levels with an ideal comparator in both modes
+        $display("known levels with an ideal comparator");
+        ideal_comparator = 1'b1;
+        for (int mode = 0; mode < 2; mode++) begin
+            wait_for(FRAME_CYCLES - 1, 1'b1);
+            #5 set_mode(mode);
+            foreach (levels[i]) convert(levels[i]);
+        end
+
+        checking = 1'b0;
+
+        // Check that the run covered what it set out to
+        if (comparisons < 1000) fail($sformatf("only %0d comparisons", comparisons));
+        if (frames[0] < 50 || frames[1] < 50)
+            fail($sformatf("only %0d noise-shaping and %0d test-mode frames", frames[0], frames[1]));
+        if (shared_frames < 50) fail($sformatf("share_c3 pulsed in only %0d frames", shared_frames));
+        if (mode_changes < 40) fail($sformatf("only %0d mode changes", mode_changes));
+
+        $display("compared the outputs %0d times over %0d noise-shaping and %0d test-mode frames",
+                 comparisons, frames[0], frames[1]);
+        $display("%0d mode changes, %0d resets in a frame", mode_changes, frame_resets);
         $display("failures = %0d", failures);
         $finish;
     end
