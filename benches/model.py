@@ -8,15 +8,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model.extract import ExtractionError, integrated_noise, setting, simulate, figures, spectrum  # noqa: E402
+from model.extract import (ExtractionError, block_figures, block_parameters, figures,  # noqa: E402
+                           integrated_noise, parameter_figures, setting, simulate, spectrum)
 
 NOISE_DECK = ROOT / "benches" / "comparator_noise.sp"
-INTEGRATOR_DECK = ROOT / "benches" / "integrator.sp"
-CDAC_DECK = ROOT / "benches" / "cdac.sp"
-
-# one-side top-plate step of one LSB when the whole array sees the full reference swing
-IDEAL_LSB_STEP_MV = 1000 * 0.9 / 256
-
 # the reset devices hold the pairs' drains this far below the supply at the noise bias
 DRAIN_DROP = 0.25
 SWEEP_POINTS = 400
@@ -141,41 +136,22 @@ def main():
     if not supply > 0:
         raise ExtractionError("SIGNOFF_VDD is not a positive number")
 
-    # a and g by the integrator bench's own search
-    loop = figures(simulate("integrator", INTEGRATOR_DECK.read_text(), where),
-                   ["gain", "ntf_zero", "offset_mv", "share_loss"], "integrator")
-
-    # every bit weight of one CDAC side
-    names = ["dummy_units", "lsb_step_mv"] + [f"d{bit}_units" for bit in range(8)]
-    cdac = figures(simulate("cdac", CDAC_DECK.read_text(), where), names, "cdac")
-
+    loop, cdac = block_figures(where)
     noise, time, rows = comparator_noise(nominal(where), supply)
 
     from model.converter import sndr_db
-    from model.parameters import Parameters, UNIT_CAPACITANCE, format_parameters
+    from model.parameters import format_parameters
 
-    # the capacitors as drawn on paper; parasitics only lower the kT/C noise
-    c1 = 16 * UNIT_CAPACITANCE
-    c2 = c1 / 8
-    a = 1 - loop["ntf_zero"]
-    parameters = Parameters(
-        a=a, g=loop["gain"],
-        weights=tuple(cdac[f"d{bit}_units"] for bit in range(7, -1, -1)),
-        dummy=cdac["dummy_units"], c1=c1, c2=c2, c3=c2 * (1 - a) / a,
-        top_plate_gain=cdac["lsb_step_mv"] / IDEAL_LSB_STEP_MV,
-        comparator_noise=noise, offset=loop["offset_mv"] / 1000, temperature=where.temperature)
+    parameters = block_parameters(loop, cdac, noise, where.temperature)
     seed = os.environ.get("SIGNOFF_SEED", "")
     label = f"model bench at {where.corner}" + (f", mismatch sample {seed}" if seed else ", nominal devices")
     (where.folder / "parameters.toml").write_text(format_parameters(parameters, label))
 
     print(f"model bench: comparator noise estimate from .noise, {1e6 * rows[0][1]:.3g} uV/rtHz at "
           f"{rows[0][0]:.3g} Hz, integrated over {time:.3f} ns", flush=True)
-    print(f"a = {parameters.a:.5f}")
-    print(f"g = {parameters.g:.4f}")
-    print(f"top_plate_gain = {parameters.top_plate_gain:.5f}")
+    print("\n".join(parameter_figures(parameters)))
     print(f"comparator_noise_mv = {1000 * noise:.4f}")
     print(f"integration_ns = {time:.4f}")
-    print(f"offset_mv = {loop['offset_mv']:.3f}")
     for bit in range(8):
         print(f"weight{bit}_units = {cdac[f'd{bit}_units']:.5f}")
     print(f"dummy_units = {cdac['dummy_units']:.5f}")

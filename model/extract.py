@@ -7,6 +7,11 @@ from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+INTEGRATOR_DECK = ROOT / "benches" / "integrator.sp"
+CDAC_DECK = ROOT / "benches" / "cdac.sp"
+
+# one-side top-plate step of one LSB when the whole array sees the full reference swing
+IDEAL_LSB_STEP_MV = 1000 * 0.9 / 256
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 SPECTRUM_ROW = re.compile(r"^\s*\d+\s+([-+0-9.eE]+)\s+([-+0-9.eE]+)\s*$")
@@ -166,3 +171,38 @@ def integrated_noise(rows, integration_time):
 
 def sinc_squared(x):
     return 1.0 if x == 0 else (math.sin(math.pi * x) / (math.pi * x)) ** 2
+
+
+def block_figures(where):
+    """a, g and the offset by the integrator bench's search, every bit weight from one CDAC side."""
+    loop = figures(simulate("integrator", INTEGRATOR_DECK.read_text(), where),
+                   ["gain", "ntf_zero", "offset_mv"], "integrator")
+    names = ["dummy_units", "lsb_step_mv"] + [f"d{bit}_units" for bit in range(8)]
+    cdac = figures(simulate("cdac", CDAC_DECK.read_text(), where), names, "cdac")
+    return loop, cdac
+
+
+def block_parameters(loop, cdac, comparator_noise, temperature):
+    """Model parameters from the block figures, with the capacitors as drawn on paper.
+
+    Parasitics only add to C1, C2 and C3, so the kT/C noise of the drawn values is the larger.
+    """
+    from model.parameters import Parameters, UNIT_CAPACITANCE
+
+    c1 = 16 * UNIT_CAPACITANCE
+    c2 = c1 / 8
+    a = 1 - loop["ntf_zero"]
+    return Parameters(
+        a=a, g=loop["gain"],
+        weights=tuple(cdac[f"d{bit}_units"] for bit in range(7, -1, -1)),
+        dummy=cdac["dummy_units"], c1=c1, c2=c2, c3=c2 * (1 - a) / a,
+        top_plate_gain=cdac["lsb_step_mv"] / IDEAL_LSB_STEP_MV,
+        comparator_noise=comparator_noise, offset=loop["offset_mv"] / 1000, temperature=temperature)
+
+
+def parameter_figures(parameters):
+    """The loop parameters as figure lines."""
+    return [f"a = {parameters.a:.5f}", f"g = {parameters.g:.4f}",
+            f"top_plate_gain = {parameters.top_plate_gain:.5f}",
+            f"offset_mv = {1000 * parameters.offset:.3f}"]
+

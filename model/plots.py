@@ -15,29 +15,24 @@ def save(figure, path):
     plt.close(figure)
 
 
-def sndr_level(rows, path):
+def sndr_against(values, rows, label, path):
     figure, axes = plt.subplots(figsize=SIZE)
-    levels = [row["level"] for row in rows]
-    axes.plot(levels, [row["sndr"] for row in rows], "o-", label="all noise")
-    axes.plot(levels, [row["sndr_quiet"] for row in rows], "s--", label="noise off")
-    axes.set_xlabel("input level (dBFS)")
+    axes.plot(values, [row["sndr"] for row in rows], "o-", label="all noise")
+    axes.plot(values, [row["sndr_quiet"] for row in rows], "s--", label="noise off")
+    axes.set_xlabel(label)
     axes.set_ylabel("SNDR over 31.25 kHz (dB)")
     axes.grid(True, alpha=0.4)
     axes.legend()
     save(figure, path)
+
+
+def sndr_level(rows, path):
+    sndr_against([row["level"] for row in rows], rows, "input level (dBFS)", path)
 
 
 def sndr_gain(rows, path):
-    figure, axes = plt.subplots(figsize=SIZE)
     run_rows = [row for row in rows if row["sndr"] is not None]
-    gains = [row["g"] for row in run_rows]
-    axes.plot(gains, [row["sndr"] for row in run_rows], "o-", label="all noise")
-    axes.plot(gains, [row["sndr_quiet"] for row in run_rows], "s--", label="noise off")
-    axes.set_xlabel("integrator gain g")
-    axes.set_ylabel("SNDR over 31.25 kHz (dB)")
-    axes.grid(True, alpha=0.4)
-    axes.legend()
-    save(figure, path)
+    sndr_against([row["g"] for row in run_rows], run_rows, "integrator gain g", path)
 
 
 def linearity(result, path):
