@@ -41,17 +41,12 @@ The plan was reviewed before any circuit was designed. The reviewers had only th
      - The comparator was budgeted at 1 mV rms and 0.6 pJ together, but with the main pair carrying a sixteenth of the current its noise is 3 to 5 mV at 0.6 pJ.
      - medium
      - The budget takes 4.6 mV rms with both pairs, shaped by the loop.
-     - .noise of nscore with both pairs feeding the model, sndr at every corner. Result: not built yet. The model and its .noise estimate are listed in signoff/pending.
+     - .noise of nscore with both pairs feeding the model, sndr at every corner. Result: in the CI run of f4ea386 the model bench's .noise estimate of the extracted core is 11.7, 15.8 and 11.3 mV rms per decision at the main input at tt, ss_cold and ff_hot, above the 4.6 mV of the budget. The estimate is made at a static bias and is likely high, as the datasheet explains. With it the model gives 67.8 to 70.5 dB over every corner and sample, against 62 dB, and the comparator is the largest noise source at tt (71.5 dB alone).
    * - DR7
      - The integrator noise counted only the ns2 sharing and a gain of 9.3. The ns1 sharing adds 80% more and the in-band gain is 10.5.
      - low
      - The noise table is restated at ff_hot (total 74 dB), and the model injects both sharings onto C3.
-     - model unit test with a known kT/C injection, sndr at every corner. Result: not built yet. The model is listed in signoff/pending.
-   * - DR8
-     - The CI estimate left out the search benches and assumed a fast simulation rate.
-     - medium
-     - testmode converts its eight inputs in one run, ns_dc uses two levels, the integrator searches by bracketed false position inside one run, and each bench's time limit comes from the rate measured on the first whole converter.
-     - CI wall time and the measured whole-converter rate. Result: CI on a clean clone of commit 1d38882 took 60 minutes of wall time and 276 CPU-minutes on 8 cores, with other simulations running beside it at lower priority. The longest runs were ns_dc at about 22 minutes and ns_sine at about 20 minutes each, with eight runs at once. CI time stays in signoff/pending against the 30-minute aim.
+     - model unit test with a known kT/C injection, sndr at every corner. Result: the model injects the reset of C2, the ns1 sharing and the ns2 sharing, drawn from the named sharing seed. tests/test_loop.py checks their variances against kT/C formulas typed into the test and each source's in-band power against its prediction within 0.5 dB. At tt the charge sharing alone gives 76.3 dB, which the records' noise budget shows.
 
 Corners and mismatch
 --------------------

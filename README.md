@@ -27,7 +27,8 @@ Colshape is an 8-bit fully passive noise-shaping SAR ADC for SKY130, made for on
 | nscore | cells/nscore.sch, layout/nscore.tcl | Comparator with integrator, the drawn core, simulated from its extracted layout |
 | srlatch | cells/srlatch.sch | NAND latch that holds each decision |
 | colshape | adc/colshape.spice | The converter top, with the logic in d_cosim behind XSPICE bridges |
-| sar_control | rtl/sar_control.sv | Frame counter, SAR register, noise-shaping phases, test mode, code and valid |
+| sar_control | rtl/sar_control.sv, flow/ | Frame counter, SAR register, noise-shaping phases, test mode, code and valid, and its OpenROAD flow on sky130hd |
+| model | model/, benches/model.py | Python model of the loop, with its parameters simulated at each corner and sample by the model bench |
 
 ## Ports
 
@@ -49,7 +50,7 @@ A code step is 1.8 V/256 of differential input, and the ideal code of an input v
 
 ## Results
 
-The figures below come from the CI run of commit 1d38882 on a clean clone (`bash .ci/run`, which runs `signoff run` on signoff/colshape.toml and signoff/nscore.toml). nscore, the drawn core, was simulated from its layout as Magic extracts it, with capacitance only. The sampler, both CDAC sides and the SR latch were simulated from their schematics, the CDAC with its estimated plate parasitics. signoff's own tables call every colshape.toml figure "schematic", but the netlists of those runs hold the extracted core. The logic ran as RTL. No figure comes from the model yet. Rows that are missed or not built stand in signoff/pending.
+The figures below come from the CI run of commit f4ea386 on a clean clone (`bash .ci/run`, which runs `signoff run` on signoff/colshape.toml and signoff/nscore.toml). nscore, the drawn core, was simulated from its layout as Magic extracts it, with capacitance only. The sampler, both CDAC sides and the SR latch were simulated from their schematics, the CDAC with its estimated plate parasitics. signoff's own tables call every colshape.toml figure "schematic", but the netlists of those runs hold the extracted core. The logic ran as RTL and through the OpenROAD flow. The SNDR rows come from the model, with a, g, the CDAC weights, the offset and the comparator noise simulated by the model bench at the same corner and sample. doc/datasheet.md gathers every figure with its source. Rows that are missed or not built stand in signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Source |
 |---|---|---|---|---|---|---|
@@ -66,9 +67,12 @@ The figures below come from the CI run of commit 1d38882 on a clean clone (`bash
 | ntf_zero | 0.88 to 0.92 | 0.902 | 0.903 | 0.901 | integrator | extracted core |
 | logic_bench, failures | 0 | 0 | | | logic | RTL in Icarus |
 | logic_reset, unknown outputs | 0 | 0 | | | logic_reset | RTL in Icarus |
-| sndr, dB | at least 62 | not built | | | model | |
-| model_agreement, LSB rms | at most 0.3 | not built | | | agreement | |
-| logic slack and routing | no negative slack, no violation | not built | | | flow | |
+| sndr, dB, 3 samples | at least 62 | 68.25 to 70.47 | 67.78 to 69.14 | 67.85 to 69.93 | model | model, parameters from the extracted core |
+| sndr_stretch, dB | at least 68 (stretch) | 70.53 | | | model | model, parameters from the extracted core |
+| model_agreement, LSB rms | at most 0.3 | 0.148 | | | agreement | model against the extracted core |
+| logic_setup_slack, ns | at least 0 | 0 | | | flow | routed layout, slow and fast Liberty |
+| logic_hold_slack, ns | at least 0 | 0.109 | | | flow | routed layout, slow and fast Liberty |
+| logic_route, violations | 0 | 0 | | | flow | routed layout |
 
 The same run printed these figures, which have no row of their own.
 
@@ -88,7 +92,7 @@ ns_sine's lowest vcm at tt was 0.869 V. The layout of the core (layout/nscore.tc
 
 ## Set-up
 
-You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with its d_cosim and Icarus support, xschem, Magic, Netgen, KLayout, Icarus Verilog and Python 3 with numpy, scipy and pytest. The project also needs `signoff`, the sign-off command installed on this machine. It judges every bench against the limits in signoff/colshape.limits.toml, and only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failures that are all listed in signoff/pending.
+You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with its d_cosim and Icarus support, xschem, Magic, Netgen, KLayout, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME` (its slang front end reads the SystemVerilog), and Python 3 with numpy, scipy and pytest. The project also needs `signoff`, the sign-off command installed on this machine. It judges every bench against the limits in signoff/colshape.limits.toml, and only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failures that are all listed in signoff/pending.
 
 ```
 make sim
@@ -97,7 +101,7 @@ make test
 
 `make sim` builds every netlist, the core's layout (build/gds/nscore.gds, drawn by layout/nscore.tcl in Magic) and the logic, runs the whole converter in noise-shaping mode on an in-band sine at the typical corner, and prints the codes, their 8-sample averages against the ideal code, and the analog power. `make test` runs pytest and `signoff run` on every configuration in signoff/, and prints the pending list. CI runs `make test` through .ci/run.
 
-Two longer checks stay out of CI, and each writes its table into doc/. `make crossings` runs each block's shortest bench at four crossing corners (doc/crossings.md), and `make tolerance` runs every deck that holds the comparator again at a tenth of its reltol and half its time step and compares the codes (doc/tolerance.md).
+Three longer checks stay out of CI, and each writes its results into doc/. `make crossings` runs each block's shortest bench at four crossing corners (doc/crossings.md), and `make tolerance` runs every deck that holds the comparator again at a tenth of its reltol and half its time step and compares the codes (doc/tolerance.md). `make records` runs the model's long records from the model bench's parameters files in doc/records: SNDR against input level and against g, the static linearity of the weights, the spectra at tt and at the worst sample, the NTF and the noise budget. Its plots need matplotlib (`python3 -m pip install matplotlib`), which CI does not install because no test imports it.
 
 ## Open items
 

@@ -1,0 +1,121 @@
+# Colshape datasheet
+
+Colshape is an 8-bit fully passive noise-shaping SAR ADC for SKY130, for one I or Q channel of a low-power receiver's baseband. It converts a differential input of up to 1.8 Vpp at 2 MS/s from a 20 MHz clock. After the last bit the residue on the CDAC is shared onto C2 and then onto the integrating capacitor C3, and the comparator adds g times the integrator voltage through a second input pair. The quantization, comparator and DAC noise are therefore shaped by a first-order loop whose zero, 1 - a with a = C2/(C2 + C3), comes from a capacitor ratio and whose gain g comes from the pair ratio times the loss of the first sharing. Decimated by 32 over 31.25 kHz, the converter reaches about 70 dB of SNDR in the model with 14 uW of analog power. In test mode the integrator is held in reset and the comparator's raw decisions come out on dec_out.
+
+## Sources of the figures
+
+Every figure below names its source and its run.
+
+| Label | Run |
+|---|---|
+| CI | `signoff run signoff/colshape.toml` and `signoff run signoff/nscore.toml` in the CI run of commit f4ea386 on a clean clone. nscore is simulated from its extracted layout (Magic, capacitance only), the sampler, the CDAC and the SR latch from their schematics, the CDAC with its estimated plate parasitics |
+| Model | The Python model in model/, with its parameters from the model bench of the same CI run at each corner and mismatch sample |
+| Records | `make records`, the model with the parameters of the model bench at tt (nominal devices) and at the sample with the lowest SNDR, in doc/records |
+
+## Ports
+
+| Port | Direction | Range | Function |
+|---|---|---|---|
+| vinp, vinn | analog in | 0.45 to 1.35 V each, common mode 0.9 V | Differential input, 1.8 Vpp full scale, from a 1 kOhm source |
+| vrefp, vrefn | reference | 1.35 V, 0.45 V | CDAC references |
+| vdda | supply | 1.71 to 1.89 V | Sampler drivers, comparator, SR latch |
+| vddd | supply | 1.71 to 1.89 V | Logic and the switch drivers of the CDAC and the integrator |
+| vss | ground | 0 V | Common ground |
+| clk | in | 20 MHz | Conversion clock, ten cycles per sample |
+| rst_n | in | active low | Asynchronous reset |
+| test_mode | in | 0 or 1 | 1 holds the integrator in reset, so the loop is a plain SAR |
+| code[7:0] | out | offset binary | Result of the last sample, zero input on the 127/128 threshold |
+| valid | out | one cycle high | Marks a new code, once per sample |
+| dec_out | out | one bit per cycle | Comparator decision of each bit cycle |
+
+A code step is 1.8 V/256 of differential input. The ideal code of an input vd is floor(128 + vd/LSB), clipped to 0 to 255.
+
+## Key parameters
+
+Minimum, typical and maximum are taken over tt, ss_cold (ss, 1.71 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.89 V, 85 C, resistors and capacitors low), and over the fixed-seed mismatch samples where the row has them. Typical is the nominal run at tt.
+
+| Parameter | Min | Typ | Max | Limit | Unit | Source |
+|---|---|---|---|---|---|---|
+| Resolution | | 8 | | | bit | |
+| Sample rate | | 2 | | | MS/s | |
+| Signal band, oversampling ratio 32 | | 31.25 | | | kHz | |
+| SNDR at -1 dBFS over 31.25 kHz, 3 samples a corner | 67.78 | 70.53 | 70.53 | at least 62 (stretch 68) | dB | Model, CI |
+| Integrator gain g, 5 samples a corner | 11.87 | 12.76 | 14.13 | 10.5 to 16 | | CI, extracted core |
+| NTF zero | 0.901 | 0.902 | 0.903 | 0.88 to 0.92 | | CI, extracted core |
+| Decision time at 1 mV, SR latch as load | 0.74 | 0.96 | 1.68 | at most 10 | ns | CI, extracted core |
+| LSB array weight against binary | 0.064 | 0.125 | 0.198 | -1 to 1 | % | CI, schematic |
+| Test-mode error after the mean offset, nominal devices | 0 | 0 | 0 | at most 1 | LSB | CI, extracted core |
+| Test-mode offset, nominal devices | 0 | 0 | 0 | reported | LSB | CI, extracted core |
+| Noise-shaping DC error at -1 dBFS, 8-sample average | 0.107 | 0.107 | 0.170 | at most 0.5 | LSB | CI, extracted core |
+| Noise-shaping sine error, 8-sample averages, rms | | 0.134 | | at most 0.5 | LSB | CI, extracted core |
+| Model against transistors, 8-sample averages, rms | | 0.148 | | at most 0.3 | LSB | CI, extracted core and model |
+| Analog power at 2 MS/s | | 13.8 | | at most 30 (stretch 15) | uW | CI, extracted core |
+| Comparator offset at the top plates, 5 samples a corner | -52.2 | -0.1 | +15.7 | | mV | CI, extracted core |
+| Comparator noise per decision at the main input, estimate | 11.3 | 11.7 | 15.8 | | mV rms | CI, extracted core, .noise |
+| Lowest vcm in a conversion run | 0.844 | 0.863 | 0.868 | | V | CI, extracted core |
+| Core area, comparator with integrator | | 8759 | | | um2 | CI, layout |
+
+## Power
+
+The analog power is the power that vdda and the two references deliver while the converter runs the -1 dBFS sine at tt in noise-shaping mode, averaged over 40 frames. The logic's supply vddd is not part of it.
+
+| Part | Power (uW) | Source |
+|---|---|---|
+| vdda: comparator, SR latch and the sampler's drivers | 7.76 | CI, ns_sine at tt |
+| References: CDAC switching charge and the vcm divider | 6.06 | CI, ns_sine at tt |
+| Total analog power | 13.82 | CI, ns_sine at tt |
+
+Within vdda, the comparator takes about 0.37 pJ per decision at tt (decision bench, CI), about 6 uW at 16 million decisions a second. Within the references, the vcm divider draws 1.17 uA at tt (sampler bench on the schematic, the note on vcm in the failure notes), about 1 uW.
+
+## Noise budget as measured
+
+The model runs with one noise source at a time, on the parameters that the model bench simulated at tt with nominal devices (doc/records/budget.md). The comparator's noise is an estimate. ngspice has no periodic noise analysis, so the model bench biases the extracted core at a static clock level that leaves the pairs' drains 0.25 V below the supply, reads the input-referred density from .noise with both pairs, and integrates it through the window of the measured integration time. At that bias the reset devices still conduct and add their noise, and the tail carries less than its integration current, so the estimate is likely on the high side of the real figure. It is taken with nominal devices at every sample, because a sample's mismatch tips the static bias off balance.
+
+| Sources in the run | In-band noise and distortion (dBFS) | SNDR (dB) |
+|---|---:|---:|
+| Quantization and weight error (noise off) | -86.52 | 85.52 |
+| Sampling kT/C, both sides | -85.12 | 84.12 |
+| Charge sharing onto C2 and C3, both sides | -77.34 | 76.34 |
+| Comparator noise per decision (11.7 mV rms, estimate) | -72.46 | 71.46 |
+| All sources | -71.53 | 70.53 |
+
+The comparator's estimated noise dominates, and the plan had budgeted 4.6 mV rms. The charge-sharing noise, which the loop does not shape, comes next.
+
+## Curves
+
+The output spectrum at tt (records, nominal devices, 70.53 dB):
+
+![Spectrum at tt](records/spectrum.png)
+
+The output spectrum of the sample with the lowest SNDR, ss_cold sample 3 (records, 67.78 dB). With its noise off this sample reaches 70.87 dB, against 85.52 dB at tt, because its mismatch moves the CDAC weights:
+
+![Spectrum at the worst sample](records/worst/spectrum.png)
+
+The noise transfer function from a and g at tt, and the first-order fit of a noise-free model run (records):
+
+![NTF](records/ntf.png)
+
+SNDR against input level at tt (records). Above -1 dBFS the DAC range runs out, and at 0 dBFS the SNDR falls to 60.7 dB:
+
+![SNDR against input level](records/sndr_level.png)
+
+doc/records also holds SNDR against g from 8 to 18 (sndr_gain.md) and the static INL and DNL of the weights (linearity.md, worst DNL 0.027 LSB and worst INL 0.020 LSB at tt).
+
+## A weight fault in the model
+
+The planted bridge fault leaves the bridge capacitor at its ideal 16/15 C0, so the LSB array weighs about 2% light. It fails the lsb_array_weight row in CI, and it also moves the model's SNDR. The model bench at tt, nominal devices, run on a patched copy of the tree with `signoff sim`:
+
+| Bridge | LSB array weight at tt (%) | SNDR (dB) | SNDR, noise off (dB) |
+|---|---:|---:|---:|
+| As designed | 0.125 | 70.53 | 85.52 |
+| Ideal 16/15 C0, the planted fault | -2.02 | 69.50 | 73.41 |
+
+## Layout
+
+The drawn core holds the comparator, whose main pair and integrator pair share one common-centroid row of identical unit fingers with dummies, and the integrator's C2 and C3 units, interleaved with a ring of dummy units. It is drawn by layout/nscore.tcl in Magic and measures 92.9 by 94.2 um.
+
+![nscore layout](nscore_layout.png)
+
+## Logic
+
+sar_control runs through the stock OpenROAD flow on sky130hd (flow/), timed at the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5% derate. In the CI run the worst setup slack was 0 ns and the worst hold slack 0.109 ns, with 0 violations after detailed routing. The setup figure is 0 because two latches (comp_enable and c3_enable) take their data while open, and OpenSTA reports the time they borrow as zero slack. The logic bench compares sar_control with a separate model of the frame, cycle by cycle, and found 0 failures.
