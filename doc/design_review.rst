@@ -47,6 +47,11 @@ The plan was reviewed before any circuit was designed. The reviewers had only th
      - low
      - The noise table is restated at ff_hot (total 74 dB), and the model injects both sharings onto C3.
      - model unit test with a known kT/C injection, sndr at every corner. Result: the model injects the reset of C2, the ns1 sharing and the ns2 sharing, drawn from the named sharing seed. tests/test_loop.py checks their variances against kT/C formulas typed into the test and each source's in-band power against its prediction within 0.5 dB. At tt the charge sharing alone gives 76.3 dB, which the records' noise budget shows.
+   * - DR8
+     - The CI estimate left out the search benches and assumed a fast simulation rate.
+     - medium
+     - testmode converts its eight inputs in one run, ns_dc uses two levels, the integrator searches by bracketed false position inside one run, and each bench's time limit comes from the rate measured on the first whole converter.
+     - CI wall time and the measured whole-converter rate. Result: CI on a clean clone of commit f4ea386, with the model, agreement and flow benches, took 83 minutes of wall time and 332 CPU-minutes on 8 cores. The longest runs were ns_dc at about 22 minutes and ns_sine at about 20 minutes each, with eight runs at once. CI time stays in signoff/pending against the 30-minute aim.
 
 Corners and mismatch
 --------------------
