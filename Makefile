@@ -9,6 +9,7 @@ SCHEMATICS := $(wildcard cells/*.sch cells/*.sym)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
+SHELL := /bin/bash
 
 .PHONY: all netlists gds rtl sim test pytest signoff tolerance records clean
 
@@ -57,11 +58,22 @@ sim: all
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# run the drawn blocks on one core beside the converter
+# The converter's run is hours of CPU and the blocks' runs are minutes, so they share its cores.
+MAIN_CONFIG := signoff/colshape.toml
+SIDE_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
+
 signoff: all
-	@for config in $(CONFIGS); do \
-	  echo "signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+	@set -o pipefail; pids=""; \
+	for config in $(SIDE_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "signoff run -j 1 $$config, beside $(MAIN_CONFIG)"; \
+	  (signoff run -j 1 $$config 2>&1 | sed -u "s/^/$$name: /") & pids="$$pids $$!"; \
+	done; \
+	echo "signoff run $(MAIN_CONFIG)"; \
+	status=0; signoff run $(MAIN_CONFIG) || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	exit $$status
 
 test: all pytest signoff
 	@echo "pending items:"; cat signoff/pending

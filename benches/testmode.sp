@@ -22,10 +22,10 @@ vsinn sinn 0 pwl(
 + v(xadc.vcm)
 
 * tighten the tolerance, at the default the integration error decides near-balance comparisons
-* At ss_cold a tenth of this tolerance with half the step leaves every code unchanged. KLU gives
-* the same codes as the default solver in about half the time.
+* A tenth of this tolerance with half the step leaves every code unchanged. KLU gives the same
+* codes as the default solver in about half the time.
 .option reltol=1e-4 klu
-.tran 0.2n 6.15u
+.tran 1n 6.15u
 
 .control
 run

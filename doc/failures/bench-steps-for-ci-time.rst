@@ -1,0 +1,27 @@
+Bench steps cut for CI time
+===========================
+
+The integrator, ns_dc, testmode and cdac benches were made shorter to fit CI. Two of the first
+settings failed and were changed. Every run below used nscore from its extracted layout and the
+other blocks from their schematics, on commit 284d0f4 with the bench under trial, and ran ngspice
+directly on the deck that ``signoff sim`` wrote.
+
+Most of an integrator pass sat at its 0.5 ns maximum step (1012 of 2529 steps covered 506 of
+its 580 ns), and each of its eight passes took about 30 s at tt. With a 2 ns step, ``reltol=1e-4``
+and a bracket of 0.25 V either side of the balance instead of 0.4 V, six passes gave a gain of
+12.789 at tt in 2.3 CPU-minutes, against 12.763 in 6.9 CPU-minutes before. A tenth of the
+tolerance with half the step gave 12.807. At ss_cold, sample 2 stopped its search 245 uV short of
+settled, over the bench's 200 uV bound, so the bench exits with an error there. It now runs seven
+passes.
+
+ns_dc at ``reltol=1e-4`` with a 1 ns step took 6.4 CPU-minutes at ff_hot against 22, and gave the
+same error figure (0.107 LSB), but against ``reltol=1e-5`` with a 0.5 ns step it moved 4 of its 22
+codes. The moved codes traded places within their 8-sample blocks, so the averages did not change,
+but a flipped decision is what the tolerance rule exists to catch. With a 0.2 ns step at
+``reltol=1e-4`` the 22 codes equal those at ``reltol=1e-5`` with 0.1 ns, the deck's earlier
+setting, in 9.2 CPU-minutes against 17 on a loaded machine. ns_dc keeps the 0.2 ns step.
+
+testmode at ``reltol=1e-4`` with a 1 ns step converted its 12 frames at ff_hot exactly as at
+``reltol=1e-5`` with 0.5 ns, in 3.7 CPU-minutes against about 6 before. The cdac bench reads
+settled plates, and a 0.5 ns step in place of 20 ps gave the same weights to every printed digit
+and settling times within 2 ps, in 28 s against 67 s.
