@@ -83,6 +83,11 @@ tolerance: all
 	$(PYTHON) tolerance/run.py
 
 # long model records, outside CI, from the model bench's parameters at tt and at the worst corner
+WORST_PARAMETERS ?= doc/records/parameters_worst.toml
+RECORDS_JOBS ?= 2
+
 records:
 	$(PYTHON) -m model.records all --output doc/records --parameters doc/records/parameters_tt.toml
-	$(PYTHON) -m model.records spectrum --output doc/records/worst --parameters doc/records/parameters_worst.toml
+	$(PYTHON) -m model.records spectrum --output doc/records/worst --parameters $(WORST_PARAMETERS)
+	$(PYTHON) -m model.weight_spread --parameters $(WORST_PARAMETERS) \
+	  --reference doc/records/parameters_tt.toml --output doc/records --jobs $(RECORDS_JOBS)

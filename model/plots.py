@@ -78,3 +78,19 @@ def ntf(data, path):
     axes.grid(True, alpha=0.4)
     axes.legend()
     save(figure, path)
+
+
+def weight_spread(data, path):
+    figure, axes = plt.subplots(figsize=SIZE)
+    low = min(data["sndr"].min(), 60.0)
+    high = max(data["quiet"].max(), data["sndr"].max())
+    bins = np.linspace(np.floor(low), np.ceil(high), 60)
+    axes.hist(data["sndr"], bins=bins, alpha=0.7, label="all noise")
+    axes.hist(data["quiet"], bins=bins, alpha=0.5, label="noise off")
+    for threshold in (62.0, 68.0):
+        axes.axvline(threshold, color="gray", linestyle="--", linewidth=0.8)
+    axes.set_xlabel("SNDR over 31.25 kHz (dB)")
+    axes.set_ylabel("weight sets")
+    axes.grid(True, alpha=0.4)
+    axes.legend()
+    save(figure, path)
