@@ -70,7 +70,7 @@ test: all pytest signoff
 CROSSINGS_JOBS ?= 4
 CROSSINGS_COMMIT ?= $(shell git describe --always --dirty 2>/dev/null)
 
-.PHONY: crossings
+.PHONY: crossings agreement-record
 
 crossings: all
 	$(PYTHON) crossings/run.py --jobs $(CROSSINGS_JOBS) --commit "$(CROSSINGS_COMMIT)"
@@ -91,3 +91,12 @@ records:
 	$(PYTHON) -m model.records spectrum --output doc/records/worst --parameters $(WORST_PARAMETERS)
 	$(PYTHON) -m model.weight_spread --parameters $(WORST_PARAMETERS) \
 	  --reference doc/records/parameters_tt.toml --output doc/records --jobs $(RECORDS_JOBS)
+
+# whole converter against the model on a coherent sine at tt, outside CI
+# A run shorter than 256 samples checks the tooling only and writes its table under build/.
+AGREEMENT_SAMPLES ?= 256
+AGREEMENT_TABLE ?= $(if $(filter 256,$(AGREEMENT_SAMPLES)),doc/records/agreement_sine.md,build/agreement/sine_$(AGREEMENT_SAMPLES).md)
+
+agreement-record: all
+	signoff sim agreement/agreement.toml record --corner tt --samples 0 -j 1 \
+	  -D samples=$(AGREEMENT_SAMPLES) -D table=$(AGREEMENT_TABLE) --out build/agreement
