@@ -87,8 +87,8 @@ def weight_spread(data, path):
     bins = np.linspace(np.floor(low), np.ceil(high), 60)
     axes.hist(data["sndr"], bins=bins, alpha=0.7, label="all noise")
     axes.hist(data["quiet"], bins=bins, alpha=0.5, label="noise off")
-    for threshold in (62.0, 68.0):
-        axes.axvline(threshold, color="gray", linestyle="--", linewidth=0.8)
+    axes.axvline(62.0, color="gray", linestyle="--", linewidth=0.8, label="limit, 62 dB")
+    axes.axvline(68.0, color="gray", linestyle=":", linewidth=0.8, label="stretch, 68 dB")
     axes.set_xlabel("SNDR over 31.25 kHz (dB)")
     axes.set_ylabel("weight sets")
     axes.grid(True, alpha=0.4)

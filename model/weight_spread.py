@@ -302,7 +302,8 @@ def text(data):
             f"({1e15 * (array.lsb_load - RESET_SWITCH):.1f} fF drawn, {1e15 * RESET_SWITCH:.0f} fF estimated "
             "for the reset switch). Its nominal weights at tt, scaled to 16 units for bit 4, match the cdac "
             f"bench's to within {100 * MATCH:.1f}%:\n\n" + "\n".join(match) + "\n\n"
-            f"The Monte Carlo took {data['cpu']:.0f} s of CPU time on {data['jobs']} processes.\n")
+            f"The Monte Carlo took {data['cpu']:.0f} s of CPU time in "
+            f"{data['jobs']} process{'es' if data['jobs'] > 1 else ''}.\n")
 
 
 def main(arguments):
@@ -340,7 +341,7 @@ def main(arguments):
     start = cpu_seconds()
     weights, dummies = draw_weights(array, options.sets, options.seed)
     report(f"weight_spread: {options.sets} sets drawn with seed {options.seed}, "
-           f"running them on {options.jobs} processes")
+           f"running them in {options.jobs} process{'es' if options.jobs > 1 else ''}")
     sndr, quiet = run_sets(parameters, weights, dummies, options.jobs)
     own, own_quiet = sndr_db(parameters), sndr_db(parameters, noise=False)
     flat = parameters.replace(weights=tuple(drawn), dummy=drawn_dummy)
