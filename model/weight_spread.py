@@ -58,7 +58,8 @@ def report(text):
 
 @dataclass(frozen=True)
 class Array:
-    """One CDAC side as drawn: MIM areas in um2 per bit, the dummy and the bridge, and the LSB node's fixed load."""
+    """One CDAC side as drawn: MIM W and L in um per unit of each bit, of the dummy and of the bridge,
+    and the LSB node's fixed load in F."""
     units: tuple
     dummy: float
     bridge: float
@@ -108,7 +109,7 @@ def read_array(path=SCHEMATIC):
         if symbol.endswith("cap_mim_m3_1.sym"):
             top, _ = nets(name, x, y, rotation, flip)
             try:
-                area = float(properties["W"]) * float(properties["L"])
+                size = (float(properties["W"]), float(properties["L"]))
             except (KeyError, ValueError):
                 raise ValueError(f"{path}: {name} has no numeric W and L") from None
             if properties.get("MF", "1") != "1":
@@ -120,15 +121,15 @@ def read_array(path=SCHEMATIC):
                     raise ValueError(f"{path}: {name} names bit {bit}, but the array has {BITS}")
                 if top != ("top" if bit >= BITS // 2 else "lsb"):
                     raise ValueError(f"{path}: {name} of bit {bit} sits on {top}")
-                units[bit].append(area)
+                units[bit].append(size)
             elif name == "CDummy":
                 if top != "lsb":
                     raise ValueError(f"{path}: the dummy sits on {top}, not on the LSB node")
-                dummy = area
+                dummy = size
             elif name == "CBridge":
                 if sorted(nets(name, x, y, rotation, flip)) != ["lsb", "top"]:
                     raise ValueError(f"{path}: the bridge does not join lsb and top")
-                bridge = area
+                bridge = size
             else:
                 raise ValueError(f"{path}: unknown MIM capacitor {name}")
         elif symbol.endswith("capa.sym") and "lsb" in nets(name, x, y, rotation, flip):
@@ -143,15 +144,19 @@ def read_array(path=SCHEMATIC):
                  bridge=bridge, lsb_load=lsb_load + RESET_SWITCH)
 
 
-def instance_areas(array):
-    """Every MIM area of a side in one row: bit 7 units first, then the dummy, then the bridge."""
-    return np.array([area for bit in array.units for area in bit] + [array.dummy, array.bridge])
+def instance_sizes(array):
+    """W and L of every MIM instance of a side: bit 7 units first, then the dummy, then the bridge."""
+    return np.array([size for bit in array.units for size in bit] + [array.dummy, array.bridge])
+
+
+def mim_capacitances(sizes):
+    return np.array([mim_capacitance(width, length) for width, length in sizes])
 
 
 def side_weights(array, capacitances):
     """Bit weights, bit 7 first, and the dummy weight of one side, in farads at the top plate.
 
-    capacitances is a row or a stack of rows in the order of instance_areas. An LSB-array
+    capacitances is a row or a stack of rows in the order of instance_sizes. An LSB-array
     capacitor weighs through the bridge by Cb over the whole LSB node.
     """
     capacitances = np.atleast_2d(capacitances)
@@ -168,15 +173,10 @@ def side_weights(array, capacitances):
 
 def nominal_weights(array):
     """Drawn nominal weights with bit 4 at 16 units, as the cdac bench scales them."""
-    capacitances = mim_capacitance_of(instance_areas(array))
+    capacitances = mim_capacitances(instance_sizes(array))
     bits, dummy = side_weights(array, capacitances)
     unit = bits[0, BITS // 2 - 1] / 16
     return bits[0] / unit, float(dummy[0] / unit)
-
-
-def mim_capacitance_of(areas):
-    # every drawn unit is square
-    return np.array([mim_capacitance(math.sqrt(area), math.sqrt(area)) for area in areas])
 
 
 def draw_weights(array, sets, seed):
@@ -187,13 +187,13 @@ def draw_weights(array, sets, seed):
     """
     if sets < 1:
         raise ValueError(f"the number of sets must be positive, got {sets}")
-    areas = instance_areas(array)
-    nominal = mim_capacitance_of(areas)
-    sigma = MIM_MISMATCH / np.sqrt(areas)
+    sizes = instance_sizes(array)
+    nominal = mim_capacitances(sizes)
+    sigma = MIM_MISMATCH / np.sqrt(sizes[:, 0] * sizes[:, 1])
     generator = np.random.default_rng(seed)
     sides = []
     for _ in range(2):
-        drawn = nominal * (1 + sigma * generator.standard_normal((sets, areas.size)))
+        drawn = nominal * (1 + sigma * generator.standard_normal((sets, len(sizes))))
         bits, dummy = side_weights(array, drawn)
         scale = CODES / (bits.sum(axis=1) + dummy)
         sides.append((bits * scale[:, None], dummy * scale))
@@ -297,8 +297,8 @@ def text(data):
             "weights alone.\n\n"
             + "\n".join(lines) + "\n\n"
             f"The sets with the lowest SNDR:\n\n" + "\n".join(lowest) + "\n\n"
-            f"The drawn array has a {math.sqrt(array.dummy):.2f} um unit, a {math.sqrt(array.bridge):.2f} um "
-            f"bridge and {1e15 * array.lsb_load:.1f} fF of fixed load on the LSB node "
+            f"The drawn array has {array.dummy[0]:.2f} by {array.dummy[1]:.2f} um units, a "
+            f"{array.bridge[0]:.2f} by {array.bridge[1]:.2f} um bridge and {1e15 * array.lsb_load:.1f} fF of fixed load on the LSB node "
             f"({1e15 * (array.lsb_load - RESET_SWITCH):.1f} fF drawn, {1e15 * RESET_SWITCH:.0f} fF estimated "
             "for the reset switch). Its nominal weights at tt, scaled to 16 units for bit 4, match the cdac "
             f"bench's to within {100 * MATCH:.1f}%:\n\n" + "\n".join(match) + "\n\n"

@@ -49,8 +49,9 @@ def test_summary_of_a_known_list_in_either_order():
 def test_drawn_array_matches_the_schematic():
     array = read_array()
     assert [len(bit) for bit in array.units] == [8, 4, 2, 1, 8, 4, 2, 1]
-    assert array.units[0][0] == pytest.approx(4.85 * 4.85)
-    assert array.bridge == pytest.approx(5.07 * 5.07)
+    assert array.units[0][0] == (4.85, 4.85)
+    assert array.dummy == (4.85, 4.85)
+    assert array.bridge == (5.07, 5.07)
     assert array.lsb_load == pytest.approx(17e-15)
 
 
