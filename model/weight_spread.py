@@ -19,12 +19,11 @@ from model.transfer import BITS, CODES
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = ROOT / "cells" / "cdac.sch"
 
-# cap_mim_m3_1 at tt: area and fringe capacitance, and the edge loss m3_dw
+# cap_mim_m3_1 at tt in the kit's combined models: area capacitance per um2 and edge growth in um
 MIM_AREA = 2.00e-15
-MIM_FRINGE = 0.19e-15
-MIM_EDGE = -0.025
+MIM_EDGE = 0.15
 
-# relative sigma of one instance times sqrt(W L / um2)
+# relative sigma of one instance times sqrt(W L / um2), W and L with their edge growth
 MIM_MISMATCH = 0.0047
 
 # The schematic draws no capacitor for the 16 um LVT reset switch on the LSB node. Its drain
@@ -67,8 +66,7 @@ class Array:
 
 
 def mim_capacitance(width, length):
-    width, length = width + MIM_EDGE, length + MIM_EDGE
-    return MIM_AREA * width * length + MIM_FRINGE * 2 * (width + length)
+    return MIM_AREA * (width + MIM_EDGE) * (length + MIM_EDGE)
 
 
 def farads(text, name):
@@ -189,7 +187,7 @@ def draw_weights(array, sets, seed):
         raise ValueError(f"the number of sets must be positive, got {sets}")
     sizes = instance_sizes(array)
     nominal = mim_capacitances(sizes)
-    sigma = MIM_MISMATCH / np.sqrt(sizes[:, 0] * sizes[:, 1])
+    sigma = MIM_MISMATCH / np.sqrt((sizes[:, 0] + MIM_EDGE) * (sizes[:, 1] + MIM_EDGE))
     generator = np.random.default_rng(seed)
     sides = []
     for _ in range(2):
@@ -289,7 +287,8 @@ def text(data):
 
     array = data["array"]
     return (f"SNDR over 31.25 kHz at -1 dBFS of {stats['count']} sets of CDAC weights, drawn from the "
-            f"cap_mim_m3_1 mismatch of sigma = {100 * MIM_MISMATCH:.2f}% / sqrt(W L in um2) per instance, "
+            f"cap_mim_m3_1 mismatch of sigma = {100 * MIM_MISMATCH:.2f}% / sqrt(W L in um2) per instance "
+            f"({100 * MIM_MISMATCH / (4.85 + MIM_EDGE):.3f}% for a unit), "
             f"with seed {data['seed']}. Each side's units, dummy and bridge are drawn on their own, every "
             "LSB-array capacitor weighs through the bridge over the whole LSB node, and the differential "
             "weight is the mean of the two sides. a, g, the offset and the comparator noise stay those of "

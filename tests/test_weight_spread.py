@@ -84,8 +84,8 @@ def test_drawn_unit_spread_follows_the_mismatch():
     weights, dummies = draw_weights(array, 4000, 7)
 
     # bit 4 is one unit on the top plate, bit 0 one unit behind the bridge, both averaged over two sides
-    unit = MIM_MISMATCH / 4.85
-    bridge = MIM_MISMATCH / 5.07
+    unit = MIM_MISMATCH / 5.0
+    bridge = MIM_MISMATCH / 5.22
     assert np.std(weights[:, 3]) == pytest.approx(16 * unit / np.sqrt(2), rel=0.1)
     assert np.std(weights[:, 7]) == pytest.approx(np.hypot(unit, bridge) / np.sqrt(2), rel=0.1)
     assert np.mean(weights.sum(axis=1) + dummies) == pytest.approx(256)
