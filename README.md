@@ -101,7 +101,7 @@ make test
 
 `make sim` builds every netlist, the core's layout (build/gds/nscore.gds, drawn by layout/nscore.tcl in Magic) and the logic, runs the whole converter in noise-shaping mode on an in-band sine at the typical corner, and prints the codes, their 8-sample averages against the ideal code, and the analog power. `make test` runs pytest and `signoff run` on every configuration in signoff/, and prints the pending list. CI runs `make test` through .ci/run.
 
-Four longer checks stay out of CI, and each writes its results into doc/. `make crossings` runs each block's shortest bench at four crossing corners (doc/crossings.md), and `make tolerance` runs every deck that holds the comparator again at a tenth of its reltol and half its time step and compares the codes (doc/tolerance.md). `make records` runs the model's long records from the model bench's parameters files in doc/records: SNDR against input level and against g, the static linearity of the weights, the spectra at tt and at the worst sample, the NTF and the noise budget. It also runs the loop on 1000 sets of CDAC weights drawn from the MIM mismatch of the schematic's units, dummy and bridge, with a, g, the offset and the noise of the worst sample (doc/records/weight_spread.md; `WORST_PARAMETERS=FILE` names another parameters file). Its plots need matplotlib (`python3 -m pip install matplotlib`), which CI does not install because no test imports it. `make agreement-record` runs the whole converter at tt on a coherent 7.8125 kHz sine of 256 samples, runs the model with its noise off on the same sampled inputs, and compares their in-band spectra (doc/records/agreement_sine.md). It simulates 130 us in one ngspice run through agreement/agreement.toml, which lies outside signoff/ so that CI leaves it out, and takes 1.5 to 2 CPU hours. `make agreement-record AGREEMENT_SAMPLES=16` checks the tooling in a short run, whose table without a spectrum goes to build/agreement/.
+Four longer checks stay out of CI, and each writes its results into doc/. `make crossings` runs each block's shortest bench at four crossing corners (doc/crossings.md), and `make tolerance` runs every deck that holds the comparator again at a tenth of its reltol and half its time step and compares the codes (doc/tolerance.md). `make records` runs the model's long records from the model bench's parameters files in doc/records: SNDR against input level and against g, the static linearity of the weights, the spectra at tt and at the worst sample, the NTF and the noise budget. It also runs the loop on 1000 sets of CDAC weights drawn from the MIM mismatch of the schematic's units, dummy and bridge, with a, g, the offset and the noise of the worst sample (doc/records/weight_spread.md; `WORST_PARAMETERS=FILE` names another parameters file). Its plots need matplotlib (`python3 -m pip install matplotlib`), which CI does not install because no test imports it. `make agreement-record` runs the whole converter at tt on a coherent 7.8125 kHz sine of 256 samples, runs the model with its noise off on the same sampled inputs, and compares their in-band spectra (doc/records/agreement_sine.md). It simulates 130 us in one ngspice run through agreement/agreement.toml, which lies outside signoff/ so that CI leaves it out, and takes about 2.2 CPU hours. `make agreement-record AGREEMENT_SAMPLES=16` checks the tooling in a short run, whose table without a spectrum goes to build/agreement/.
 
 ## Open items
 
