@@ -115,7 +115,7 @@ let c3_eval = 0
 * turns on. Later, its feedback onto those nodes puts a step into the imbalance at the balance.
 * The search runs on the sampled input, and each end of a bracket keeps the top-plate difference
 * that it gave just before the firing, so the balance is found in top-plate volts.
-while pass lt 7
+while pass lt 8
   alterparam xa = $&xa_now
   alterparam xb = $&xb_now
   reset

@@ -11,8 +11,8 @@ its 580 ns), and each of its eight passes took about 30 s at tt. With a 2 ns ste
 and a bracket of 0.25 V either side of the balance instead of 0.4 V, six passes gave a gain of
 12.789 at tt in 2.3 CPU-minutes, against 12.763 in 6.9 CPU-minutes before. A tenth of the
 tolerance with half the step gave 12.807. At ss_cold, sample 2 stopped its search 245 uV short of
-settled, over the bench's 200 uV bound, so the bench exits with an error there. It now runs seven
-passes.
+settled, over the bench's 200 uV bound, so the bench exits with an error there. With seven passes every
+ss_cold sample settled, but the largest last step was 146 uV, so the bench keeps its eight passes.
 
 ns_dc at ``reltol=1e-4`` with a 1 ns step took 6.4 CPU-minutes at ff_hot against 22, and gave the
 same error figure (0.107 LSB), but against ``reltol=1e-5`` with a 0.5 ns step it moved 4 of its 22
