@@ -18,7 +18,7 @@ vsinn sinn 0 sin({vcmin} {-amplitude} 25k 0)
 .option reltol=1e-4 klu
 
 * reset, three warm-up samples and 40 samples
-.tran 0.2n 22.2u
+.tran 1n 22.2u
 
 .control
 run

@@ -21,6 +21,8 @@ but a flipped decision is what the tolerance rule exists to catch. With a 0.2 ns
 ``reltol=1e-4`` the 22 codes equal those at ``reltol=1e-5`` with 0.1 ns, the deck's earlier
 setting, in 9.2 CPU-minutes against 17 on a loaded machine. ns_dc keeps the 0.2 ns step.
 
+ns_sine at tt at ``reltol=1e-4`` with a 1 ns step kept all 44 codes against ``reltol=1e-5`` with
+0.5 ns, in 13 CPU-minutes against 30, and gave 0.1335 LSB rms and 13.82 uW as before.
 testmode at ``reltol=1e-4`` with a 1 ns step converted its 12 frames at ff_hot exactly as at
 ``reltol=1e-5`` with 0.5 ns, in 3.7 CPU-minutes against about 6 before. The cdac bench reads
 settled plates, and a 0.5 ns step in place of 20 ps gave the same weights to every printed digit
