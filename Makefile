@@ -86,3 +86,11 @@ tolerance: all
 records:
 	$(PYTHON) -m model.records all --output doc/records --parameters doc/records/parameters_tt.toml
 	$(PYTHON) -m model.records spectrum --output doc/records/worst --parameters doc/records/parameters_worst.toml
+
+# comparator noise S-curve at tt and ss_cold, outside CI
+NOISE_COMMIT ?= $(shell git describe --always --dirty 2>/dev/null)
+
+.PHONY: noise
+
+noise: all
+	$(PYTHON) noise/run.py --commit "$(NOISE_COMMIT)"

@@ -6,12 +6,12 @@ vddd vddd 0 {vdd}
 
 * main input at the common mode, the differential source between the top plates
 vtn top_n 0 {vcmin}
-vdiff top_p top_n dc 0 ac 1 pwl(0 0 1n 0 1.1n 1m)
+vdiff top_p top_n dc 0 ac 1
 vcm vcm 0 {vcmin}
 
-* clock, a static level for the bias and an edge at 5 ns for the transient; hold parks C3 at vcm
+* clock, a static level for .noise and an edge at 5 ns for the transient; hold parks C3 at vcm
 .param clock_level=0
-vclk comp_clk 0 dc {clock_level} pwl(0 0 5n 0 5.1n {vdd})
+vclk comp_clk 0 dc {clock_level} pwl(0 0 5n 0 5.05n {vdd})
 vhold hold 0 {vdd}
 vshare share 0 0
 
