@@ -166,6 +166,16 @@ def bias_mismatch(static, transient, supply):
     return differences
 
 
+def check_bias(static, transient, supply):
+    """Fail when the static bias strays from the transient's by more than the tolerance."""
+    differences = bias_mismatch(static, transient, supply)
+    worst = max(differences, key=differences.get)
+    if differences[worst] > BIAS_TOLERANCE:
+        raise ExtractionError(f"the .noise bias misses the transient's mid-integration bias: {worst} differs "
+                              f"by {100 * differences[worst]:.1f}%, more than {100 * BIAS_TOLERANCE:.0f}%")
+    return differences
+
+
 def static_noise(deck, where, supply, transient):
     """Input-referred density with the clock high and the nodes held at the transient's bias."""
     tail = tail_current(where.netlist.read_text())
@@ -182,10 +192,6 @@ def comparator_noise(deck, where, supply, report=print):
     for label, bias in [("tran", transient), (".noise", static)]:
         report(f"{label:8} " + " ".join(f"{bias[name]:8.4f}" for name in BIAS_NAMES[:-1]) +
                f" {bias['tail_ua']:9.2f}")
-    differences = bias_mismatch(static, transient, supply)
-    worst = max(differences, key=differences.get)
-    if differences[worst] > BIAS_TOLERANCE:
-        raise ExtractionError(f"the .noise bias misses the transient's mid-integration bias: {worst} differs "
-                              f"by {100 * differences[worst]:.1f}%, more than {100 * BIAS_TOLERANCE:.0f}%")
+    check_bias(static, transient, supply)
     window = transient["window_ns"] * 1e-9
     return integrated_noise(rows, window), transient, static, rows

@@ -22,8 +22,15 @@ STROBES = int(os.environ.get("SCURVE_STROBES", "1350"))
 PERIOD = 5e-9
 FIRST_EDGE = 2e-9
 SAMPLE_TIME = 10e-12
+# Noise samples start off the clock's and the levels' corners, because breakpoints that coincide
+# to rounding stall ngspice's time step.
+SAMPLE_OFFSET = 3.3e-12
 NOISE_SEED = 1103
 ORDER_SEED = 2207
+
+# simulator settings, overridden only by the tolerance check
+RELTOL = float(os.environ.get("SCURVE_RELTOL", "1e-5"))
+STEP = float(os.environ.get("SCURVE_STEP", "5e-12"))
 
 # input levels in units of the .noise estimate, wide enough to hold half or twice that sigma
 LEVEL_STEPS = [-2.8, -2.1, -1.4, -0.7, 0.0, 0.7, 1.4, 2.1, 2.8]
@@ -76,7 +83,7 @@ def noise_pwl(generator, edges, window):
     """Unit-variance samples every SAMPLE_TIME from each edge through the window, zero between."""
     points = []
     count = int(round(window / SAMPLE_TIME))
-    for edge in edges:
+    for edge in edges + SAMPLE_OFFSET:
         start = edge - SAMPLE_TIME
         points.append((start, 0.0))
         values = generator.standard_normal(count)
@@ -149,10 +156,10 @@ def scurve_deck(levels, edges, window, factor, supply, common_mode):
         ]
     lines += [
         "",
-        ".option reltol=1e-5",
+        f".option reltol={RELTOL:g}",
         ".control",
         "save v(outp) v(outn)",
-        f"tran 5p {stop * 1e9:.4f}n",
+        f"tran {STEP * 1e12:g}p {stop * 1e9:.4f}n",
         "let difference = v(outn) - v(outp)",
     ]
     for k, edge in enumerate(edges):
