@@ -14,7 +14,7 @@ BENCH = "scurve"
 AGREEMENT = 0.30
 
 FIGURES = ["scurve_sigma_mv", "scurve_sigma_low_mv", "scurve_sigma_high_mv", "scurve_half_width_pct",
-           "scurve_offset_mv", "scurve_memory_mv", "scurve_strobes", "estimate_noise_mv", "noise_window_ns",
+           "scurve_offset_mv", "scurve_memory_mv", "scurve_strobes", "scurve_slow_strobes", "estimate_noise_mv", "noise_window_ns",
            "tail_ua", "finger_gamma", "sigma_ratio"]
 
 
@@ -74,14 +74,15 @@ def write_record(path, commit, results):
         "mid-integration bias.",
         "",
         "| Corner | S-curve sigma, mV | 95% interval, mV | Half width, % | Strobes | Offset, mV | "
-        "Memory, mV | .noise estimate, mV | Window, ns | Tail, uA | Finger gamma | S-curve over estimate |",
-        "|---|---|---|---|---|---|---|---|---|---|---|---|",
+        "Memory, mV | Slow strobes | .noise estimate, mV | Window, ns | Tail, uA | Finger gamma | S-curve over estimate |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for result in results:
         f = result["figures"]
         lines.append(f"| {result['corner']} | {f['scurve_sigma_mv']:.3f} | {f['scurve_sigma_low_mv']:.3f} to "
                      f"{f['scurve_sigma_high_mv']:.3f} | {f['scurve_half_width_pct']:.1f} | "
                      f"{f['scurve_strobes']:.0f} | {f['scurve_offset_mv']:.3f} | {f['scurve_memory_mv']:.3f} | "
+                     f"{f['scurve_slow_strobes']:.0f} | "
                      f"{f['estimate_noise_mv']:.3f} | {f['noise_window_ns']:.4f} | {f['tail_ua']:.1f} | "
                      f"{f['finger_gamma']:.3f} | {f['sigma_ratio']:.3f} |")
     lines.append("")
