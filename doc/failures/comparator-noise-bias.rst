@@ -28,3 +28,14 @@ drains apart at a bias this close to the latch's balance. Nulling the drains wit
 input found no crossing in two of the four runs at tt and gave 43 and 66 mV in the other two. The estimate is
 therefore taken with nominal devices at every sample, by a copy of the corner's header with the
 mismatch switch off. Mismatch still reaches the model through a, g, the offset and the weights.
+
+That static clock level was itself the wrong bias. With the tail and the clock inverters half on,
+the pairs carried about 6 uS a finger, while in a decision the tail carries 211 uA at tt, about
+6.6 uA and several times that gm a finger. The bench now takes its bias from a noiseless decision
+instead: it reads every node of the pairs, the latch and C3 at mid-integration, sets the clock
+high and holds those nodes there through very large bench inductors, which short at DC and open
+at the noise frequencies. Holding only the drains and the latch nodes left the tail 14% above the
+transient's current, and adding C3 still left it 10.4% above, because the drains and gates move
+fast at mid-integration and their displacement currents set the tail node some millivolts lower
+than any static bias of the free circuit. With the tail node held as well the static tail current
+is within 2% of the transient's at tt, and the bench fails when it strays by more than 10%.

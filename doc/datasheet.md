@@ -69,7 +69,7 @@ Within vdda, the comparator takes about 0.37 pJ per decision at tt (decision ben
 
 ## Noise budget as measured
 
-The model runs with one noise source at a time, on the parameters that the model bench simulated at tt with nominal devices (doc/records/budget.md). The comparator's noise is an estimate. ngspice has no periodic noise analysis, so the model bench biases the extracted core at a static clock level that leaves the pairs' drains 0.25 V below the supply, reads the input-referred density from .noise with both pairs, and integrates it through the window of the measured integration time. At that bias the reset devices still conduct and add their noise, and the tail carries less than its integration current, so the estimate is likely on the high side of the real figure. It is taken with nominal devices at every sample, because a sample's mismatch tips the static bias off balance.
+The model runs with one noise source at a time, on the parameters that the model bench simulated at tt with nominal devices (doc/records/budget.md). The comparator's noise is an estimate, because ngspice has no periodic noise analysis. The model bench first runs one noiseless decision of the extracted core and reads the pairs' drains and tail, the latch nodes and C3 at mid-integration, where the drains' common mode has fallen 0.25 V. It then sets the clock high, holds each of those nodes at its mid-integration voltage through a 1 kH bench inductor (a short at DC and open above 1 MHz, where the density is read), and reads the input-referred density from .noise with both pairs. It prints the tail current and the node voltages of both biases, and stops with an error when the tail current or a drain's drop below the supply differs by more than 10%. The density is integrated through a sinc squared window of the charge-weighted integration time, the drains' fall from their peak to 0.5 V below the supply divided by their slope at mid-integration, because the pairs' gm follows their current through the decision. The estimate is taken with nominal devices at every sample. A transient S-curve with seeded channel noise on the pairs, run outside CI, checks it (doc/records/comparator_noise.md).
 
 | Sources in the run | In-band noise and distortion (dBFS) | SNDR (dB) |
 |---|---:|---:|
