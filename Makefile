@@ -112,3 +112,11 @@ AGREEMENT_TABLE ?= $(if $(filter 256,$(AGREEMENT_SAMPLES)),doc/records/agreement
 agreement-record: all
 	signoff sim agreement/agreement.toml record --corner tt --samples 0 -j 1 \
 	  -D samples=$(AGREEMENT_SAMPLES) -D table=$(AGREEMENT_TABLE) --out build/agreement
+
+# comparator noise S-curve at tt and ss_cold, outside CI
+NOISE_COMMIT ?= $(shell git describe --always --dirty 2>/dev/null)
+
+.PHONY: noise
+
+noise: all
+	$(PYTHON) noise/run.py --commit "$(NOISE_COMMIT)"
