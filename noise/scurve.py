@@ -197,6 +197,8 @@ def main():
     common_mode = float(os.environ.get("SIGNOFF_VCMIN", "nan"))
     if not supply > 0 or not common_mode > 0:
         raise ExtractionError("SIGNOFF_VDD or SIGNOFF_VCMIN is not a positive number")
+    if STROBES < 10 * len(LEVEL_STEPS):
+        raise ExtractionError(f"{STROBES} strobes are too few for {len(LEVEL_STEPS)} levels")
     deck = NOISE_DECK.read_text()
 
     # measure the integration bias and the .noise estimate

@@ -51,7 +51,8 @@ Minimum, typical and maximum are taken over tt, ss_cold (ss, 1.71 V, -40 C, resi
 | Model against transistors, 8-sample averages, rms | | 0.148 | | at most 0.3 | LSB | CI, extracted core and model |
 | Analog power at 2 MS/s | | 13.8 | | at most 30 (stretch 15) | uW | CI, extracted core |
 | Comparator offset at the top plates, 5 samples a corner | -52.2 | -0.1 | +15.7 | | mV | CI, extracted core |
-| Comparator noise per decision at the main input, estimate | 11.3 | 11.7 | 15.8 | | mV rms | CI, extracted core, .noise |
+| Comparator noise per decision at the main input, estimate | 9.10 | 7.68 | 5.93 | | mV rms | extracted core, .noise at the mid-integration bias, d8c13f8 (tt: model bench by signoff sim, ss_cold: scurve bench, ff_hot: the same function run directly) |
+| Comparator noise per decision at the main input, S-curve | | 4.39 | 3.72 | | mV rms | extracted core, transient with seeded pair noise, `make noise` at d8c13f8 (doc/records/comparator_noise.md) |
 | Lowest vcm in a conversion run | 0.844 | 0.863 | 0.868 | | V | CI, extracted core |
 | Core area, comparator with integrator | | 8759 | | | um2 | CI, layout |
 
@@ -70,6 +71,8 @@ Within vdda, the comparator takes about 0.37 pJ per decision at tt (decision ben
 ## Noise budget as measured
 
 The model runs with one noise source at a time, on the parameters that the model bench simulated at tt with nominal devices (doc/records/budget.md). The comparator's noise is an estimate, because ngspice has no periodic noise analysis. The model bench first runs one noiseless decision of the extracted core and reads the pairs' drains and tail, the latch nodes and C3 at mid-integration, where the drains' common mode has fallen 0.25 V. It then sets the clock high, holds each of those nodes at its mid-integration voltage through a 1 kH bench inductor (a short at DC and open above 1 MHz, where the density is read), and reads the input-referred density from .noise with both pairs. It prints the tail current and the node voltages of both biases, and stops with an error when the tail current or a drain's drop below the supply differs by more than 10%. The density is integrated through a sinc squared window of the charge-weighted integration time, the drains' fall from their peak to 0.5 V below the supply divided by their slope at mid-integration, because the pairs' gm follows their current through the decision. The estimate is taken with nominal devices at every sample. A transient S-curve with seeded channel noise on the pairs, run outside CI, checks it (doc/records/comparator_noise.md).
+
+A transient S-curve, run outside CI by `make noise`, checks the estimate (doc/records/comparator_noise.md). It strobes the extracted core 1500 times at nine levels around the balance, with a seeded noise current across each side's pairs that carries the channel noise of its 16 fingers and follows their gm through the decision, and fits a normal CDF by maximum likelihood. It gave 4.39 mV rms at tt (95% interval 4.02 to 4.79 mV) and 3.72 mV at ss_cold (3.42 to 4.05 mV), 0.57 and 0.63 of the estimate. The two therefore differ by more than 30%, and the model takes the larger, which is the estimate. The estimate is the larger for two reasons. The .noise run counts every device of the core, the latch, the tail, the reset devices and the integrator's switches included, and flicker noise above 1 MHz, while the S-curve carries the pairs' channel noise alone. The estimate's window also ends when the drains have fallen 0.5 V, while in a decision the pairs keep integrating the input, and averaging their own noise, as the latch regenerates.
 
 | Sources in the run | In-band noise and distortion (dBFS) | SNDR (dB) |
 |---|---:|---:|
