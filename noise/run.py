@@ -88,8 +88,8 @@ def write_record(path, commit, results):
     lines.append("")
     for result in results:
         ratio = result["figures"]["sigma_ratio"]
-        verdict = ("within" if abs(ratio - 1) <= AGREEMENT else "outside")
-        lines.append(f"At {result['corner']} the S-curve and the estimate agree {verdict} "
+        verdict = ("agree within" if abs(ratio - 1) <= AGREEMENT else "differ by more than")
+        lines.append(f"At {result['corner']} the S-curve and the estimate {verdict} "
                      f"{100 * AGREEMENT:.0f}% (ratio {ratio:.3f}), and the run took {result['minutes']:.1f} "
                      "minutes.")
     for result in results:

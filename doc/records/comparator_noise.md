@@ -10,8 +10,8 @@ The S-curve strobes the comparator at nine main-input levels in a fixed shuffled
 | tt | 4.390 | 4.020 to 4.794 | 9.2 | 1500 | -0.102 | -0.978 | 0 | 7.675 | 0.0750 | 210.7 | 1.967 | 0.572 |
 | ss_cold | 3.721 | 3.417 to 4.054 | 8.9 | 1500 | 0.474 | -0.744 | 4 | 5.926 | 0.1063 | 148.9 | 1.849 | 0.628 |
 
-At tt the S-curve and the estimate agree outside 30% (ratio 0.572), and the run took 38.4 minutes.
-At ss_cold the S-curve and the estimate agree outside 30% (ratio 0.628), and the run took 44.1 minutes.
+At tt the S-curve and the estimate differ by more than 30% (ratio 0.572), and the run took 38.4 minutes.
+At ss_cold the S-curve and the estimate differ by more than 30% (ratio 0.628), and the run took 44.1 minutes.
 
 ## tt
 
