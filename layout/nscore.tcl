@@ -106,31 +106,30 @@ foreach {switch nmodel nwidth nlength pmodel pwidth plength} $switches {
     }
 }
 
-# Order the input pair in pairs of fingers around a shared drain, ABBA from the axis outward
-# The left half starts with the p main finger and its pair, the right half is its mirror image
-# with the sides swapped. Every pair then has sources at both ends, so that the row has tail
-# at the axis and at its outer ends, where the dummies stand.
+# Order the input pair in mirrored pairs from the outside in
+# Each mirrored pair takes its side order against the running centroid difference, which
+# cancels in groups of four (ABBA); an odd count per side leaves one pitch over the count.
 set per_side [expr {$integrator_fingers + 1}]
-if {$per_side % 2} {error "nscore: the input row needs an even count of fingers in each half"}
-set left_sides {}
-for {set m 0} {$m < $per_side / 2} {incr m} {
-    set pair_side [expr {$m % 4 == 0 || $m % 4 == 3 ? "p" : "n"}]
-    lappend left_sides $pair_side $pair_side
-}
-set sequence {}
+set sequence [lrepeat [expr {2 * $per_side}] {}]
 set balance 0
-for {set d [expr {$per_side - 1}]} {$d >= 0} {incr d -1} {lappend sequence [lindex $left_sides $d]}
-for {set d 0} {$d < $per_side} {incr d} {
-    set pair_side [lindex $left_sides $d]
-    lappend sequence [expr {$pair_side eq "p" ? "n" : "p"}]
-    incr balance [expr {$pair_side eq "p" ? -2 * ($d + 1) : 2 * ($d + 1)}]
+for {set i 0} {$i < $per_side} {incr i} {
+    set left $i
+    set right [expr {2 * $per_side - 1 - $i}]
+    set arm [expr {$right - $left}]
+    if {$balance > 0} {
+        lset sequence $left n; lset sequence $right p
+        set balance [expr {$balance - $arm}]
+    } else {
+        lset sequence $left p; lset sequence $right n
+        set balance [expr {$balance + $arm}]
+    }
 }
 puts "nscore: pair sides [join $sequence {}], centroid difference [expr {double($balance) / $per_side}] pitches"
 
-# Name the pair fingers, main fingers next to the axis, dummies at both ends and on the axis
+# Name the pair fingers, main fingers in the middle, dummies at both ends
 set pair_slots {}
 for {set i 0} {$i < $pair_dummies} {incr i} {
-    lappend devices DUML$i nfet_01v8 1.0 0.3 tail tail tail
+    lappend devices DUML$i nfet_01v8 1.0 0.3 vss vss vss
     lappend pair_slots DUML$i
 }
 set fingers(p) 0
@@ -149,11 +148,9 @@ for {set position 0} {$position < 2 * $per_side} {incr position} {
     lappend pair_slots $name
 }
 for {set i 0} {$i < $pair_dummies} {incr i} {
-    lappend devices DUMR$i nfet_01v8 1.0 0.3 tail tail tail
+    lappend devices DUMR$i nfet_01v8 1.0 0.3 vss vss vss
     lappend pair_slots DUMR$i
 }
-lappend devices DUMC nfet_01v8 1.0 0.3 tail tail tail
-lappend pair_slots DUMC
 
 # Index the device table
 foreach {name model width length drain gate source} $devices {
@@ -236,21 +233,30 @@ foreach {row p_half n_half} $half_rows {
     }
 }
 
-# Share the diffusion of the input row: the terminals from the axis outward alternate between
-# tail and the drain of the pair that they split, as the left half names them
-set terminals {}
-for {set d 0} {$d <= $per_side} {incr d} {
-    lappend terminals [expr {$d % 2 ? "x[lindex $left_sides $d]" : "tail"}]
+# Share the diffusion of the input row: each boundary between two fingers is their common
+# tail when they belong to different sides, and their common drain otherwise
+set pair_side [lrange $sequence 0 [expr {$per_side - 1}]]
+set boundaries {}
+for {set k 0} {$k < $per_side - 1} {incr k} {
+    set here [lindex $pair_side $k]
+    set next [lindex $pair_side [expr {$k + 1}]]
+    lappend boundaries [expr {$here eq $next ? "x$here" : "tail"}]
 }
-for {set d 0} {$d < $per_side} {incr d} {
-    set ends [lsort [lrange $terminals $d [expr {$d + 1}]]]
-    if {$ends ne [lsort [list tail x[lindex $left_sides $d]]]} {
-        error "nscore: finger $d of the input row can't share its diffusion"
+set terminals [concat [list {}] $boundaries [list {}]]
+for {set k 0} {$k < $per_side} {incr k} {
+    set own x[lindex $pair_side $k]
+    set outer [lindex $terminals $k]
+    set inner [lindex $terminals [expr {$k + 1}]]
+    if {$outer eq ""} {set outer [expr {$inner eq "tail" ? $own : "tail"}]; lset terminals $k $outer}
+    if {$inner eq ""} {set inner [expr {$outer eq "tail" ? $own : "tail"}]; lset terminals [expr {$k + 1}] $inner}
+    if {[lsort [list $outer $inner]] ne [lsort [list tail $own]]} {
+        error "nscore: finger $k of the input row can't share its diffusion; choose another integrator_fingers"
     }
 }
 
 # Geometry in um
 set finger_pitch 0.59
+set centre_gap 0.6
 set row_n_pitch 2.2
 set row_n_pin 0.75
 set row_p_pitch 1.8
@@ -283,7 +289,7 @@ set row_n_tap -4.35
 set row_n_places {4.6 6.8 9.0}
 set tail_drop 3.1
 set drain_balance 1.37
-set latch_balance -1.02
+set latch_balance -0.78
 set row_p_edge -7.65
 set row_p_rail -10.15
 set row_p_places {1.8 7.2 9.0}
@@ -547,84 +553,54 @@ snap internal
 cellname create nscore
 load nscore
 
-# Input row: one diffusion of fingers at 0.59 um sharing sources and drains, across the axis
-# The drain columns and the inner tail columns run down into the tail channel, the gates up
-# into the analog channel. A dummy on the axis and two at each outer end give every finger the
-# same neighbours. The dummies' gates and diffusions, and the tail ends of the fingers next to
-# them, join a metal2 strap over the diffusion, so that no tail column runs down beside the
-# drain crossover or past the outer drain columns, and LVS drops the dummies as shorted.
+# Input row: one diffusion of fingers at 0.59 um sharing sources and drains
+# The columns of the shared terminals run down into the tail channel, the gates up into the
+# analog channel; the dummies at the outer end tie to a tap.
 puts "nscore: drawing the input row"
 dict for {net level} $analog_levels {set analog($net) $level}
 dict for {net level} $tail_levels {set tails($net) $level}
 set finger_origin [expr {0.5 + 0.155}]
 set gate_y 1.275
-set strap_y 0.5
-set outer_terminal [expr {$per_side + $pair_dummies}]
-
-# Place a dummy and tie its gate down to the strap
-proc tie_dummy {name u} {
-    global device finger_origin gate_y strap_y
-    lassign $device($name) model width length
-    place [device_cell $model $width $length 1] [hx $u] $finger_origin
-    hrect metal1 [expr {$u - 0.17}] [expr {$gate_y - 0.13}] [expr {$u + 0.17}] [expr {$gate_y + 0.13}]
-    stack [hx $u] $gate_y 1 2
-    hrect metal2 [expr {$u - 0.15}] $strap_y [expr {$u + 0.15}] $gate_y
-}
-
-set side 1
-tie_dummy DUMC 0
 foreach half {-1 1} {
     set side $half
-
-    # Place the fingers from the axis outward
-    for {set d 0} {$d < $per_side} {incr d} {
-        set u [expr {($d + 1) * $finger_pitch}]
-        set position [expr {$side < 0 ? $per_side - 1 - $d : $per_side + $d}]
-        set name [lindex $pair_slots [expr {$pair_dummies + $position}]]
+    set names {}
+    for {set k 0} {$k < $per_side} {incr k} {
+        set position [expr {$side < 0 ? $k : 2 * $per_side - 1 - $k}]
+        lappend names [lindex $pair_slots [expr {$pair_dummies + $position}]]
+    }
+    for {set k 0} {$k < $per_side} {incr k} {
+        set u [expr {$centre_gap + 0.44 + ($per_side - 1 - $k) * $finger_pitch}]
+        set name [lindex $names $k]
         lassign $device($name) model width length drain gate source
         place [device_cell $model $width $length 1] [hx $u] $finger_origin
         hrect metal1 [expr {$u - 0.17}] [expr {$gate_y - 0.13}] [expr {$u + 0.17}] [expr {$gate_y + 0.13}]
         set net [expr {$side < 0 ? $gate : [mirror $gate]}]
         reach analog $net $u $gate_y 2 $analog($net) 3
+        set u_finger($k) $u
     }
 
-    # Place the dummies at the outer end
+    # Run each shared column down to its track
+    for {set k 0} {$k <= $per_side} {incr k} {
+        if {$k < $per_side} {set u [expr {$u_finger($k) + 0.295}]} else {set u [expr {$u_finger([expr {$k - 1}]) - 0.295}]}
+        set net [lindex $terminals $k]
+        set level $tails($net)
+        hrect metal1 [expr {$u - 0.115}] $level [expr {$u + 0.115}] 0
+        via 1 [hx $u] $level y x
+        extend tail $net $u
+    }
+
+    # Tie the dummies to a tap at the outer end, and the tap to the comparator strap
+    set first [expr {$u_finger(0) + 1.2}]
     for {set j 0} {$j < $pair_dummies} {incr j} {
-        set name [lindex $pair_slots [expr {$side < 0 ? $pair_dummies - 1 - $j : $pair_dummies + 2 * $per_side + $j}]]
-        tie_dummy $name [expr {($per_side + 1 + $j) * $finger_pitch}]
+        set name [lindex $pair_slots [expr {$side < 0 ? $j : $pair_dummies + 2 * $per_side + $j}]]
+        lassign $device($name) model width length
+        place [device_cell $model $width $length 1] [hx [expr {$first + $j * $finger_pitch}]] $finger_origin
     }
-
-    # Run each inner column down to its track, and land the strap on the tail ends
-    for {set d 0} {$d <= $outer_terminal} {incr d} {
-        set u [expr {($d + 0.5) * $finger_pitch}]
-        if {$d > 0 && $d < $per_side} {
-            set net [lindex $terminals $d]
-            set level $tails($net)
-            hrect metal1 [expr {$u - 0.115}] $level [expr {$u + 0.115}] 0
-            via 1 [hx $u] $level y x
-            extend tail $net $u
-        }
-        if {$d <= 2 || $d >= $per_side - 2} {
-            if {[lindex $terminals $d] ne "tail" && $d <= $per_side} continue
-            via 1 [hx $u] $strap_y y x
-        }
-    }
-    hrect metal2 0 [expr {$strap_y - 0.15}] [expr {2.5 * $finger_pitch}] [expr {$strap_y + 0.15}]
-    hrect metal2 [expr {($per_side - 1.5) * $finger_pitch}] [expr {$strap_y - 0.15}] \
-        [expr {($outer_terminal + 0.5) * $finger_pitch}] [expr {$strap_y + 0.15}]
-
-    # Tie the substrate at the outer end to the comparator strap
-    set tap_u [expr {$outer_terminal * $finger_pitch + 0.44 + 0.6}]
+    set last [expr {$first + ($pair_dummies - 1) * $finger_pitch}]
+    set tap_u [expr {$last + 0.44 + 0.6}]
     tap vss [hx [expr {$tap_u - 0.25}]] 0.0 [hx [expr {$tap_u + 0.25}]] 1.0
+    hrect metal1 [expr {$first - 0.41}] 0.85 [expr {$tap_u + 0.25}] 1.39
     hrect metal1 $tap_u 0.85 $comparator_strap 1.35
-
-    # Shield the drain track's end from the strap with a ground bar off the tap
-    # Without it the balancing stub on the drain track couples to tail instead of ground.
-    set shield_start [expr {($per_side - 0.5) * $finger_pitch + 0.3}]
-    hrect metal1 $shield_start -0.55 [expr {$tap_u + 0.25}] -0.25
-    hrect metal1 [expr {$tap_u - 0.25}] -0.55 [expr {$tap_u + 0.25}] 0.5
-    hrect metal2 $shield_start -0.55 [expr {$tap_u + 0.25}] -0.25
-    via 1 [hx $tap_u] -0.4
 }
 
 # Tail channel: cross the drain tracks at the axis, join the tail track across it
@@ -812,13 +788,11 @@ foreach half {-1 1} {
 }
 
 # Capacitor array, drawn half by half from the axis outward
-# Both halves follow one pattern, and the nets change sides at the axis, so that each C3 side
-# takes the p units of one half and the n units of the other. Equal sums of column numbers
-# then give both sides one centroid in x and in y. Each row reaches the gap above or below it
-# with the units of its own side and the other way with the rest, so that each half gap
-# carries one net to its bus at the outer end. Rows of one side keep the gap tracks off the
-# other side's plates. The C2 units stand next to the axis, and each C2 side has one unit in
-# each of the two lower rows, diagonally across the axis.
+# Each half holds nine C3 units of each side, with equal sums of their column numbers so that
+# both sides share one centroid; each row reaches the gap above or below it with the units of
+# its own side and the other way with the rest, so that each half gap carries one net to its
+# bus at the outer end. Rows of one side keep the gap tracks off the other side's plates.
+# The C2 units stand next to the axis and cross under the array.
 puts "nscore: drawing the capacitor array"
 set unit_pattern {
     {c2_p c3_p c3_p c3_p} down

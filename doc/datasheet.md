@@ -115,7 +115,7 @@ The planted bridge fault leaves the bridge capacitor at its ideal 16/15 C0, so t
 
 ## Layout
 
-The drawn core holds the comparator, whose main pair and integrator pair share one common-centroid diffusion of identical unit fingers, with a dummy on the axis and two at each end, and the integrator's C2 and C3 units, interleaved with a ring of dummy units. It is drawn by layout/nscore.tcl in Magic and measures 92.9 by 94.2 um.
+The drawn core holds the comparator, whose main pair and integrator pair share one common-centroid row of identical unit fingers with dummies, and the integrator's C2 and C3 units, interleaved with a ring of dummy units. It is drawn by layout/nscore.tcl in Magic and measures 92.9 by 94.2 um.
 
 ![nscore layout](nscore_layout.png)
 
