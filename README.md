@@ -90,6 +90,27 @@ ns_sine's lowest vcm at tt was 0.869 V. The layout of the core (layout/nscore.tc
 
 ![nscore layout](doc/nscore_layout.png)
 
+## Testbenches
+
+Every row is judged on one bench, at the corners and mismatch samples that the locked limits give it. The minutes are those of each run in the CI run that made the results above, with up to eight runs at once on 8 cores.
+
+| Bench | Configuration | What it measures | Rows | Corners and samples | Minutes a run |
+|---|---|---|---|---|---|
+| model | colshape | a, g, the offset and the bit weights from the integrator and cdac decks, the comparator's .noise estimate at its mid-integration bias, then the loop model's SNDR on a 65,536-sample record | sndr, sndr_stretch | tt, ss_cold, ff_hot, 5 samples each | @@M_model@@ |
+| integrator | colshape | Two balance searches of the comparator at residues of +10 and -10 LSB on C3, with the sampler and both CDAC sides, for g, the NTF zero, the offset and the kickback | integrator_gain, ntf_zero | 5 samples at each corner for the gain, nominal devices at each corner for the zero | @@M_integrator@@ |
+| decision | colshape | Clock edge to the SR latch's decision at 1 mV of each sign, and the energy per decision | decision_time | tt, ss_cold, ff_hot | @@M_decision@@ |
+| cdac | colshape | Each bit's weight on one CDAC side with its estimated parasitics, the LSB array against binary, and the settling | lsb_array_weight | tt, ss_cold, ff_hot | @@M_cdac@@ |
+| testmode | colshape | Whole converter in test mode, eight DC inputs from code 13 to code 242, one conversion each after a warm-up | testmode_error, testmode_offset | tt, ss_cold, ff_hot | @@M_testmode@@ |
+| ns_dc | colshape | Whole converter in noise-shaping mode, DC at -1 dBFS of each sign, 8-sample averages after three warm-up samples | ns_function | tt, ss_cold, ff_hot | @@M_ns_dc@@ |
+| ns_sine | colshape | Whole converter in noise-shaping mode, a 25 kHz sine at -1 dBFS over 40 samples, and the analog power | ns_function_typical, analog_power, analog_power_stretch | tt | @@M_ns_sine@@ |
+| agreement | colshape | The ns_sine run against the model with its noise off on the same sampled inputs, with a, g and the weights from the integrator and cdac decks | model_agreement | tt | @@M_agreement@@ |
+| logic | colshape | Self-checking RTL bench of sar_control against its frame model in Icarus | logic_bench | one run | @@M_logic@@ |
+| logic_reset | colshape | Outputs left unknown after reset in Icarus | logic_reset | one run | @@M_logic_reset@@ |
+| flow | colshape | sar_control through the stock OpenROAD flow, slacks at the slow and fast Liberty corners with a 5% derate, routing violations, and the clock-gating checks | logic_setup_slack, logic_hold_slack, logic_route | one run | @@M_flow@@ |
+| decision | nscore | The same decision on the extracted core alone, its outputs loaded by the SR latch's input capacitance | decision_time | tt, ss_cold, ff_hot | @@M_core_decision@@ |
+
+The planted faults rerun their rows in a copy of the tree: the bridge left at its ideal 16/15 C0 (lsb_array_weight), the integrator pair wired with the wrong polarity (integrator_gain), share_c3 left unblocked in test mode (logic_bench), and, in nscore's own configuration, an integrator-pair finger whose gate is on the main input (lvs). signoff gives each fault of a configuration the cores divided by the number of its faults, so the polarity fault's 15 integrator runs go two at a time.
+
 ## Set-up
 
 You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with its d_cosim and Icarus support, xschem, Magic, Netgen, KLayout, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME` (its slang front end reads the SystemVerilog), and Python 3 with numpy, scipy and pytest. The project also needs `signoff`, the sign-off command installed on this machine. It judges every bench against the limits in signoff/colshape.limits.toml, and only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failures that are all listed in signoff/pending.
@@ -101,7 +122,7 @@ make test
 
 `make sim` builds every netlist, the core's layout (build/gds/nscore.gds, drawn by layout/nscore.tcl in Magic) and the logic, runs the whole converter in noise-shaping mode on an in-band sine at the typical corner, and prints the codes, their 8-sample averages against the ideal code, and the analog power. `make test` runs pytest and `signoff run` on every configuration in signoff/, and prints the pending list. CI runs `make test` through .ci/run.
 
-Four longer checks stay out of CI, and each writes its results into doc/. `make crossings` runs each block's shortest bench at four crossing corners (doc/crossings.md), and `make tolerance` runs every deck that holds the comparator again at a tenth of its reltol and half its time step and compares the codes (doc/tolerance.md). `make records` runs the model's long records from the model bench's parameters files in doc/records: SNDR against input level and against g, the static linearity of the weights, the spectra at tt and at the worst sample, the NTF and the noise budget. It also runs the loop on 1000 sets of CDAC weights drawn from the MIM mismatch of the schematic's units, dummy and bridge, with a, g, the offset and the noise of the worst sample (doc/records/weight_spread.md; `WORST_PARAMETERS=FILE` names another parameters file). Its plots need matplotlib (`python3 -m pip install matplotlib`), which CI does not install because no test imports it. `make agreement-record` runs the whole converter at tt on a coherent 7.8125 kHz sine of 256 samples, runs the model with its noise off on the same sampled inputs, and compares their in-band spectra (doc/records/agreement_sine.md). It simulates 130 us in one ngspice run through agreement/agreement.toml, which lies outside signoff/ so that CI leaves it out, and takes about 2.2 CPU hours. `make agreement-record AGREEMENT_SAMPLES=16` checks the tooling in a short run, whose table without a spectrum goes to build/agreement/.
+Five longer checks stay out of CI, and each writes its results into doc/. `make crossings` runs each block's shortest bench at four crossing corners (doc/crossings.md), and `make tolerance` runs every deck that holds the comparator again at a tenth of its reltol and half its time step and compares the codes (doc/tolerance.md). `make records` runs the model's long records from the model bench's parameters files in doc/records: SNDR against input level and against g, the static linearity of the weights, the spectra at tt and at the worst sample, the NTF and the noise budget. It also runs the loop on 1000 sets of CDAC weights drawn from the MIM mismatch of the schematic's units, dummy and bridge, with a, g, the offset and the noise of the worst sample (doc/records/weight_spread.md; `WORST_PARAMETERS=FILE` names another parameters file). Its plots need matplotlib (`python3 -m pip install matplotlib`), which CI does not install because no test imports it. `make noise` measures the comparator's noise per decision with a transient S-curve on the extracted core at tt and ss_cold, with seeded noise currents on the pairs, and sets it beside the model bench's `.noise` estimate (doc/records/comparator_noise.md, about 40 CPU-minutes a corner). `make agreement-record` runs the whole converter at tt on a coherent 7.8125 kHz sine of 256 samples, runs the model with its noise off on the same sampled inputs, and compares their in-band spectra (doc/records/agreement_sine.md). It simulates 130 us in one ngspice run through agreement/agreement.toml, with ns_sine's tolerance and step, and lies outside signoff/ so that CI leaves it out. `make agreement-record AGREEMENT_SAMPLES=16` checks the tooling in a short run, whose table without a spectrum goes to build/agreement/. noise/ and agreement/ hold their configurations for the same reason.
 
 ## Open items
 

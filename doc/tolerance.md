@@ -7,16 +7,20 @@ once as signed off and once with reltol divided by ten and every transient step 
 deck passes when no code changes, a block deck when its main figure moves by less than 2%
 (decision time) or 0.5% (integrator gain).
 
-Run of commit 1d38882, nscore from the extracted layout and every other block from its schematic.
+Run of commit b631ea2, nscore from the extracted layout and every other block from its schematic.
 
 | Bench | Corner | reltol | Tight reltol | Codes or figure | Changed | Result |
 |---|---|---|---|---|---|---|
+| ns_dc | tt | 0.0001 | 1e-05 | 22 | 0 | pass |
+| ns_dc | ss_cold | 0.0001 | 1e-05 | 22 | 0 | pass |
+| ns_dc | ff_hot | 0.0001 | 1e-05 | 22 | 0 | pass |
+| ns_sine | tt | 0.0001 | 1e-05 | 44 | 0 | pass |
 | testmode | tt | 0.0001 | 1e-05 | 12 | 0 | pass |
 | testmode | ss_cold | 0.0001 | 1e-05 | 12 | 0 | pass |
 | testmode | ff_hot | 0.0001 | 1e-05 | 12 | 0 | pass |
-| decision | tt | 1e-05 | 1e-06 | time_ns 0.9616 against 0.9686 | 0.73% | pass |
-| decision | ss_cold | 1e-05 | 1e-06 | time_ns 1.679 against 1.698 | 1.11% | pass |
-| decision | ff_hot | 1e-05 | 1e-06 | time_ns 0.7448 against 0.7494 | 0.62% | pass |
-| integrator | tt | 1e-05 | 1e-06 | gain: no value |  | fail (a run printed no figure) |
-| integrator | ss_cold | 1e-05 | 1e-06 | gain: no value |  | fail (a run printed no figure) |
-| integrator | ff_hot | 1e-05 | 1e-06 | gain: no value |  | fail (a run printed no figure) |
+| decision | tt | 1e-05 | 1e-06 | time_ns 0.9721 against 0.9787 | 0.67% | pass |
+| decision | ss_cold | 1e-05 | 1e-06 | time_ns 1.761 against 1.779 | 1.03% | pass |
+| decision | ff_hot | 1e-05 | 1e-06 | time_ns 0.7694 against 0.7741 | 0.61% | pass |
+| integrator | tt | 0.0001 | 1e-05 | gain 12.79 against 12.79 | 0.04% | pass |
+| integrator | ss_cold | 0.0001 | 1e-05 | gain 12.87 against 12.86 | 0.05% | pass |
+| integrator | ff_hot | 0.0001 | 1e-05 | gain 12.56 against 12.58 | 0.15% | pass |
