@@ -8,7 +8,7 @@ Every figure below names its source and its run.
 
 | Label | Run |
 |---|---|
-| CI | `signoff run signoff/colshape.toml` and `signoff run signoff/nscore.toml` in the CI run of commit f4ea386 on a clean clone. nscore is simulated from its extracted layout (Magic, capacitance only), the sampler, the CDAC and the SR latch from their schematics, the CDAC with its estimated plate parasitics |
+| CI | `signoff run signoff/colshape.toml` and `signoff run signoff/nscore.toml` in the CI run of commit 51ce442 on a clean clone. Rows that this run did not change keep the figures of the earlier run of commit f4ea386 where the table says so. nscore is simulated from its extracted layout (Magic, capacitance only), the sampler, the CDAC and the SR latch from their schematics, the CDAC with its estimated plate parasitics |
 | Model | The Python model in model/, with its parameters from the model bench of the same CI run at each corner and mismatch sample |
 | Records | `make records`, the model with the parameters of the model bench at tt (nominal devices) and at the sample with the lowest SNDR, in doc/records |
 
@@ -39,9 +39,9 @@ Minimum, typical and maximum are taken over tt, ss_cold (ss, 1.71 V, -40 C, resi
 | Resolution | | 8 | | | bit | |
 | Sample rate | | 2 | | | MS/s | |
 | Signal band, oversampling ratio 32 | | 31.25 | | | kHz | |
-| SNDR at -1 dBFS over 31.25 kHz, 3 samples a corner | 67.78 | 70.53 | 70.53 | at least 62 (stretch 68) | dB | Model, CI |
-| Integrator gain g, 5 samples a corner | 11.87 | 12.76 | 14.13 | 10.5 to 16 | | CI, extracted core |
-| NTF zero | 0.901 | 0.902 | 0.903 | 0.88 to 0.92 | | CI, extracted core |
+| SNDR at -1 dBFS over 31.25 kHz, 5 samples a corner | 68.26 | 72.63 | 73.75 | at least 62 (stretch 68) | dB | Model, CI (typical: model bench at tt, nominal devices, d8c13f8) |
+| Integrator gain g, 5 samples a corner | 11.87 | 12.74 | 14.13 | 10.5 to 16 | | CI, extracted core |
+| NTF zero | 0.900 | 0.903 | 0.903 | 0.88 to 0.92 | | CI, extracted core |
 | Decision time at 1 mV, SR latch as load | 0.74 | 0.96 | 1.68 | at most 10 | ns | CI, extracted core |
 | LSB array weight against binary | 0.064 | 0.125 | 0.198 | -1 to 1 | % | CI, schematic |
 | Test-mode error after the mean offset, nominal devices | 0 | 0 | 0 | at most 1 | LSB | CI, extracted core |
@@ -51,7 +51,7 @@ Minimum, typical and maximum are taken over tt, ss_cold (ss, 1.71 V, -40 C, resi
 | Model against transistors, 8-sample averages, rms | | 0.148 | | at most 0.3 | LSB | CI, extracted core and model |
 | Analog power at 2 MS/s | | 13.8 | | at most 30 (stretch 15) | uW | CI, extracted core |
 | Comparator offset at the top plates, 5 samples a corner | -52.2 | -0.1 | +15.7 | | mV | CI, extracted core |
-| Comparator noise per decision at the main input, estimate | 9.10 | 7.68 | 5.93 | | mV rms | extracted core, .noise at the mid-integration bias, d8c13f8 (tt: model bench by signoff sim, ss_cold: scurve bench, ff_hot: the same function run directly) |
+| Comparator noise per decision at the main input, estimate | 5.93 | 7.68 | 9.10 | | mV rms | extracted core, .noise at the mid-integration bias, d8c13f8 (tt: model bench by signoff sim, ss_cold: scurve bench, ff_hot: the same function run directly) |
 | Comparator noise per decision at the main input, S-curve | | 4.39 | 3.72 | | mV rms | extracted core, transient with seeded pair noise, `make noise` at d8c13f8 (doc/records/comparator_noise.md) |
 | Lowest vcm in a conversion run | 0.844 | 0.863 | 0.868 | | V | CI, extracted core |
 | Core area, comparator with integrator | | 8759 | | | um2 | CI, layout |
@@ -74,31 +74,40 @@ The model runs with one noise source at a time, on the parameters that the model
 
 A transient S-curve, run outside CI by `make noise`, checks the estimate (doc/records/comparator_noise.md). It strobes the extracted core 1500 times at nine levels around the balance, with a seeded noise current across each side's pairs that carries the channel noise of its 16 fingers and follows their gm through the decision, and fits a normal CDF by maximum likelihood. It gave 4.39 mV rms at tt (95% interval 4.02 to 4.79 mV) and 3.72 mV at ss_cold (3.42 to 4.05 mV), 0.57 and 0.63 of the estimate. The two therefore differ by more than 30%, and the model takes the larger, which is the estimate. The estimate is the larger for two reasons. The .noise run counts every device of the core, the latch, the tail, the reset devices and the integrator's switches included, and flicker noise above 1 MHz, while the S-curve carries the pairs' channel noise alone. The estimate's window also ends when the drains have fallen 0.5 V, while in a decision the pairs keep integrating the input, and averaging their own noise, as the latch regenerates.
 
+The budget below is the model's at tt, on the parameters of the model bench run at tt with nominal devices on commit d8c13f8 (`signoff sim signoff/colshape.toml model --corner tt --samples 0`, extracted core), in the records of commit 51ce442 (doc/records/budget.md).
+
 | Sources in the run | In-band noise and distortion (dBFS) | SNDR (dB) |
 |---|---:|---:|
 | Quantization and weight error (noise off) | -86.52 | 85.52 |
 | Sampling kT/C, both sides | -85.12 | 84.12 |
 | Charge sharing onto C2 and C3, both sides | -77.34 | 76.34 |
-| Comparator noise per decision (11.7 mV rms, estimate) | -72.46 | 71.46 |
-| All sources | -71.53 | 70.53 |
+| Comparator noise per decision (7.68 mV rms, estimate) | -75.42 | 74.42 |
+| All sources | -73.63 | 72.63 |
 
-The comparator's estimated noise dominates, and the plan had budgeted 4.6 mV rms. The charge-sharing noise, which the loop does not shape, comes next.
+The comparator and the charge sharing now weigh about the same. The comparator's term comes from the larger of its two measurements, and with the S-curve's 4.39 mV it would be about 5 dB lower, which would leave the charge sharing, which the loop does not shape, as the largest term. The first release's estimate of 11.7 mV at a static clock level had made the comparator dominate by 5 dB.
+
+| Comparator noise per decision at the main input | tt | ss_cold | ff_hot | Source |
+|---|---:|---:|---:|---|
+| .noise estimate at the mid-integration bias, mV rms | 7.68 | 5.93 | 9.10 | model bench on commit d8c13f8, extracted core, nominal devices |
+| Transient S-curve, mV rms (95% interval) | 4.39 (4.02 to 4.79) | 3.72 (3.42 to 4.05) | not run | `make noise` on commit d8c13f8, extracted core, nominal devices |
 
 ## Curves
 
-The output spectrum at tt (records, nominal devices, 70.53 dB):
+The output spectrum at tt (records, nominal devices, 72.63 dB):
 
 ![Spectrum at tt](records/spectrum.png)
 
-The output spectrum of the sample with the lowest SNDR, ss_cold sample 3 (records, 67.78 dB). With its noise off this sample reaches 70.87 dB, against 85.52 dB at tt, because its mismatch moves the CDAC weights:
+The output spectrum of the sample with the lowest SNDR, ff_hot sample 3 (records, 68.26 dB). With its noise off this sample reaches 70.67 dB, against 85.52 dB at tt, because its mismatch moves the CDAC weights. The weight Monte Carlo over 1000 sets, with this sample's a, g, offset and noise (records, doc/records/weight_spread.md), gives a median of 71.20 dB, a 1st percentile of 68.13 dB and a minimum of 67.12 dB, with no set below 62 dB and 0.7% below 68 dB:
 
 ![Spectrum at the worst sample](records/worst/spectrum.png)
+
+![SNDR over the weight sets](records/weight_spread.png)
 
 The noise transfer function from a and g at tt, and the first-order fit of a noise-free model run (records):
 
 ![NTF](records/ntf.png)
 
-SNDR against input level at tt (records). Above -1 dBFS the DAC range runs out, and at 0 dBFS the SNDR falls to 60.7 dB:
+SNDR against input level at tt (records). Above -1 dBFS the DAC range runs out, and at 0 dBFS the SNDR falls to 61.5 dB:
 
 ![SNDR against input level](records/sndr_level.png)
 
@@ -107,6 +116,8 @@ doc/records also holds SNDR against g from 8 to 18 (sndr_gain.md) and the static
 ## A weight fault in the model
 
 The planted bridge fault leaves the bridge capacitor at its ideal 16/15 C0, so the LSB array weighs about 2% light. It fails the lsb_array_weight row in CI, and it also moves the model's SNDR. The model bench at tt, nominal devices, run on a patched copy of the tree with `signoff sim`:
+
+These runs were made on commit f4ea386, with the first release's comparator noise estimate of 11.7 mV.
 
 | Bridge | LSB array weight at tt (%) | SNDR (dB) | SNDR, noise off (dB) |
 |---|---:|---:|---:|

@@ -1,10 +1,10 @@
 # Noise budget
 
-These figures come from the model, not from the schematic or an extracted layout. They were made by `python3 -m model.records all --output doc/records --parameters doc/records/parameters_tt.toml` at commit 5b41452.
+These figures come from the model, not from the schematic or an extracted layout. They were made by `python3 -m model.records all --output doc/records --parameters doc/records/parameters_tt.toml` at commit 51ce442.
 
 The parameters were read from doc/records/parameters_tt.toml (model bench at tt, nominal devices).
 
-Parameters: a = 0.09775, g = 12.76, C1 = 800.0 fF, C2 = 100.0 fF, C3 = 923.1 fF, top-plate gain 0.9501, comparator noise 11.7 mV rms (an estimate), offset -0.0878 mV, 27 C.
+Parameters: a = 0.09775, g = 12.76, C1 = 800.0 fF, C2 = 100.0 fF, C3 = 923.1 fF, top-plate gain 0.9501, comparator noise 7.68 mV rms (an estimate), offset -0.0878 mV, 27 C.
 
 Each point is a 65536-sample record of a sine of 163 cycles at 2 MS/s, windowed by the 7-term Blackman-Harris window, with noise seeds 2101 (sampling), 2102 (sharing) and 2103 (comparator).
 
@@ -15,5 +15,5 @@ SNDR over 31.25 kHz at -1 dBFS with one noise source at a time on top of the qua
 | Quantization and weight error (noise off) | -86.52 | 85.52 |
 | Sampling kT/C, both sides | -85.12 | 84.12 |
 | Charge sharing onto C2 and C3, both sides | -77.34 | 76.34 |
-| Comparator noise per decision | -72.46 | 71.46 |
-| All sources | -71.53 | 70.53 |
+| Comparator noise per decision | -75.42 | 74.42 |
+| All sources | -73.63 | 72.63 |

@@ -1,10 +1,10 @@
 # Noise transfer function
 
-These figures come from the model, not from the schematic or an extracted layout. They were made by `python3 -m model.records all --output doc/records --parameters doc/records/parameters_tt.toml` at commit 5b41452.
+These figures come from the model, not from the schematic or an extracted layout. They were made by `python3 -m model.records all --output doc/records --parameters doc/records/parameters_tt.toml` at commit 51ce442.
 
 The parameters were read from doc/records/parameters_tt.toml (model bench at tt, nominal devices).
 
-Parameters: a = 0.09775, g = 12.76, C1 = 800.0 fF, C2 = 100.0 fF, C3 = 923.1 fF, top-plate gain 0.9501, comparator noise 11.7 mV rms (an estimate), offset -0.0878 mV, 27 C.
+Parameters: a = 0.09775, g = 12.76, C1 = 800.0 fF, C2 = 100.0 fF, C3 = 923.1 fF, top-plate gain 0.9501, comparator noise 7.68 mV rms (an estimate), offset -0.0878 mV, 27 C.
 
 Noise transfer function (1 - zero z^-1)/(1 - pole z^-1), with zero = 1 - a and pole = (1 - a) - g a, against the first-order fit of a noise-free run.
 

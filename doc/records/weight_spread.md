@@ -1,8 +1,8 @@
 # SNDR spread over the CDAC weights
 
-These figures come from the model, not from the schematic or an extracted layout. They were made by `python3 -m model.weight_spread --parameters doc/records/parameters_worst.toml --reference doc/records/parameters_tt.toml --output doc/records --jobs 1` at commit 227a96f.
+These figures come from the model, not from the schematic or an extracted layout. They were made by `python3 -m model.weight_spread --parameters doc/records/parameters_worst.toml --reference doc/records/parameters_tt.toml --output doc/records --jobs 1` at commit 51ce442.
 
-The parameters were read from doc/records/parameters_worst.toml (model bench at ss_cold, mismatch sample 3).
+The parameters were read from doc/records/parameters_worst.toml (model bench at ff_hot, mismatch sample 3).
 
 Each set is a 65536-sample record of a sine of 163 cycles at 2 MS/s with noise seeds 2101 (sampling), 2102 (sharing) and 2103 (comparator).
 
@@ -10,23 +10,23 @@ SNDR over 31.25 kHz at -1 dBFS of 1000 sets of CDAC weights, drawn from the cap_
 
 | Figure | All noise | Noise off |
 |---|---:|---:|
-| Median SNDR (dB) | 69.28 | 79.04 |
-| 1st percentile (dB) | 66.99 | 70.72 |
-| Minimum (dB) | 66.11 | 68.75 |
+| Median SNDR (dB) | 71.20 | 79.04 |
+| 1st percentile (dB) | 68.13 | 70.66 |
+| Minimum (dB) | 67.12 | 68.85 |
 | Share below 62 dB | 0.0% | 0.0% |
-| Share below 68 dB | 6.3% | 0.0% |
-| Nominal drawn weights (dB) | 69.58 | 86.24 |
-| Own weights of the parameters file (dB) | 67.78 | 70.87 |
+| Share below 68 dB | 0.7% | 0.0% |
+| Nominal drawn weights (dB) | 71.95 | 85.99 |
+| Own weights of the parameters file (dB) | 68.26 | 70.67 |
 
 The sets with the lowest SNDR:
 
 | Set | SNDR (dB) | SNDR, noise off (dB) | Largest weight error (LSB) |
 |---:|---:|---:|---:|
-| 918 | 66.11 | 68.75 | 0.0651 |
-| 610 | 66.36 | 69.29 | 0.0535 |
-| 74 | 66.61 | 69.96 | 0.0580 |
-| 131 | 66.65 | 70.13 | 0.0553 |
-| 626 | 66.72 | 69.67 | 0.0528 |
+| 918 | 67.12 | 68.85 | 0.0651 |
+| 610 | 67.23 | 69.31 | 0.0535 |
+| 690 | 67.65 | 69.62 | 0.0543 |
+| 626 | 67.70 | 69.65 | 0.0528 |
+| 189 | 67.78 | 69.96 | 0.0500 |
 
 The drawn array has 4.85 by 4.85 um units, a 5.07 by 5.07 um bridge and 17.0 fF of fixed load on the LSB node (8.0 fF drawn, 9 fF estimated for the reset switch). Its nominal weights at tt, scaled to 16 units for bit 4, match the cdac bench's to within 0.2%:
 
@@ -42,6 +42,6 @@ The drawn array has 4.85 by 4.85 um units, a 5.07 by 5.07 um bridge and 17.0 fF 
 | b0 | 1.00052 | 1.00210 | -0.158% |
 | dummy | 1.00052 | 1.00222 | -0.170% |
 
-The Monte Carlo took 280 s of CPU time in 1 process.
+The Monte Carlo took 254 s of CPU time in 1 process.
 
 ![SNDR spread over the CDAC weights](weight_spread.png)
