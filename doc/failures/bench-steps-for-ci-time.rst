@@ -27,3 +27,9 @@ testmode at ``reltol=1e-4`` with a 1 ns step converted its 12 frames at ff_hot e
 ``reltol=1e-5`` with 0.5 ns, in 3.7 CPU-minutes against about 6 before. The cdac bench reads
 settled plates, and a 0.5 ns step in place of 20 ps gave the same weights to every printed digit
 and settling times within 2 ps, in 28 s against 67 s.
+
+These checks ran on the core of commit 284d0f4, and a full ``make tolerance`` then passed on a
+redrawn core that was not kept. On the kept core ns_dc at ss_cold gave 0.107 LSB in the CI run of
+commit 51ce442, where ``reltol=1e-5`` with 0.1 ns had given 0.170 LSB in the CI run of f4ea386, so
+at ss_cold some codes differ between the two settings, although both are far inside the 0.5 LSB
+limit. The ns_dc step is therefore not settled at ss_cold, and signoff/pending says so.
