@@ -46,11 +46,11 @@ Minimum, typical and maximum are taken over tt, ss_cold (ss, 1.71 V, -40 C, resi
 | LSB array weight against binary | 0.064 | 0.125 | 0.198 | -1 to 1 | % | CI, schematic |
 | Test-mode error after the mean offset, nominal devices | 0 | 0 | 0 | at most 1 | LSB | CI, extracted core |
 | Test-mode offset, nominal devices | 0 | 0 | 0 | reported | LSB | CI, extracted core |
-| Noise-shaping DC error at -1 dBFS, 8-sample average | 0.107 | 0.107 | 0.170 | at most 0.5 | LSB | CI, extracted core |
+| Noise-shaping DC error at -1 dBFS, 8-sample average | 0.107 | 0.107 | 0.107 | at most 0.5 | LSB | CI, extracted core |
 | Noise-shaping sine error, 8-sample averages, rms | | 0.134 | | at most 0.5 | LSB | CI, extracted core |
 | Model against transistors, 8-sample averages, rms | | 0.148 | | at most 0.3 | LSB | CI, extracted core and model |
 | Analog power at 2 MS/s | | 13.8 | | at most 30 (stretch 15) | uW | CI, extracted core |
-| Comparator offset at the top plates, 5 samples a corner | -52.2 | -0.1 | +15.7 | | mV | CI, extracted core |
+| Comparator offset at the top plates, 5 samples a corner | -52.1 | -0.04 | +15.7 | | mV | CI, extracted core |
 | Comparator noise per decision at the main input, estimate | 5.93 | 7.68 | 9.10 | | mV rms | extracted core, .noise at the mid-integration bias, d8c13f8 (tt: model bench by signoff sim, ss_cold: scurve bench, ff_hot: the same function run directly) |
 | Comparator noise per decision at the main input, S-curve | | 4.39 | 3.72 | | mV rms | extracted core, transient with seeded pair noise, `make noise` at d8c13f8 (doc/records/comparator_noise.md) |
 | Lowest vcm in a conversion run | 0.844 | 0.863 | 0.868 | | V | CI, extracted core |
