@@ -75,13 +75,13 @@ xlatch outn outp q q_n vdda 0 srlatch
 .control
 save v(vdda) v(vcm) v(top_p) v(top_n) v(xcore.c3_p) v(xcore.c3_n) v(xcore.xint.c2_p) v(xcore.xint.c2_n) v(xcore.xcomp.xp) v(xcore.xcomp.xn)
 
-* bracket each balance in sampled input
-* Each end lies 0.25 V from the balance of an offset-free comparator, about 8 sigma of offset.
-* A narrower bracket starts the search closer, because the imbalance bends near the ends.
-let lo_a = -0.15
-let hi_a = 0.35
-let lo_b = -0.35
-let hi_b = 0.15
+* bracket each balance in sampled input, wide enough for 3 sigma of offset on a balance of either sign
+* A bracket of 0.25 V either side left the balance of a reversed integrator pair outside at one sample,
+* where the bench must still print its negative gain.
+let lo_a = -0.35
+let hi_a = 0.45
+let lo_b = -0.45
+let hi_b = 0.35
 let t_lo_a = 0
 let t_hi_a = 0
 let t_lo_b = 0

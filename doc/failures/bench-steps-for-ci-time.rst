@@ -33,3 +33,10 @@ redrawn core that was not kept. On the kept core ns_dc at ss_cold gave 0.107 LSB
 commit 51ce442, where ``reltol=1e-5`` with 0.1 ns had given 0.170 LSB in the CI run of f4ea386, so
 at ss_cold some codes differ between the two settings, although both are far inside the 0.5 LSB
 limit. The ns_dc step is therefore not settled at ss_cold, and signoff/pending says so.
+
+The narrower bracket was also a failure. In the CI run of commit 51ce442 the planted fault that
+reverses the integrator pair was not caught, because at ss_cold sample 5 its balance, near -0.14 V,
+fell outside the bracket and the run printed no gain. The bench again brackets each balance from
+-0.35 to 0.45 V and from -0.45 to 0.35 V, as in the first release, where the fault was caught at
+every sample. With that bracket, ``signoff sim`` of the integrator at ss_cold gave g from 11.88 to 14.13 over
+the five samples, and on a copy with the pair reversed -14.18 to -11.83, a figure at every sample.

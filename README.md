@@ -50,7 +50,7 @@ A code step is 1.8 V/256 of differential input, and the ideal code of an input v
 
 ## Results
 
-The figures below come from the CI run of commit 51ce442 on a clean clone (`bash .ci/run`, which runs `signoff run` on signoff/colshape.toml and, on one core beside it, on signoff/nscore.toml). nscore, the drawn core, was simulated from its layout as Magic extracts it, with capacitance only. The sampler, both CDAC sides and the SR latch were simulated from their schematics, the CDAC with its estimated plate parasitics, so signoff calls every colshape.toml figure "schematic". The logic ran as RTL and through the OpenROAD flow. The SNDR rows come from the model, with a, g, the CDAC weights, the offset and the comparator's .noise estimate simulated by the model bench at the same corner and sample. doc/datasheet.md gathers every figure with its source. Rows that are missed or not built stand in signoff/pending.
+The figures below come from the CI run of commit 51ce442 on a clean clone (`bash .ci/run`, which runs `signoff run` on signoff/colshape.toml and, on one core beside it, on signoff/nscore.toml). nscore, the drawn core, was simulated from its layout as Magic extracts it, with capacitance only. The sampler, both CDAC sides and the SR latch were simulated from their schematics, the CDAC with its estimated plate parasitics, so signoff calls every colshape.toml figure "schematic". The logic ran as RTL and through the OpenROAD flow. The SNDR rows come from the model, with a, g, the CDAC weights, the offset and the comparator's .noise estimate simulated by the model bench at the same corner and sample. doc/datasheet.md gathers every figure with its source. Rows that are missed or not built stand in signoff/pending. Every row of that run passed, but its fault phase did not catch the reversed integrator pair, because the integrator bench's search bracket had been narrowed and left that fault's balance outside at one sample. The bracket is back at its first width in the next commit, and that CI run had not been repeated when these figures were written.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Source |
 |---|---|---|---|---|---|---|
