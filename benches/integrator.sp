@@ -75,13 +75,19 @@ xlatch outn outp q q_n vdda 0 srlatch
 .control
 save v(vdda) v(vcm) v(top_p) v(top_n) v(xcore.c3_p) v(xcore.c3_n) v(xcore.xint.c2_p) v(xcore.xint.c2_n) v(xcore.xcomp.xp) v(xcore.xcomp.xn)
 
-* bracket each balance in sampled input, wide enough for 3 sigma of offset on a balance of either sign
-* A bracket of 0.25 V either side left the balance of a reversed integrator pair outside at one sample,
-* where the bench must still print its negative gain.
-let lo_a = -0.35
-let hi_a = 0.45
-let lo_b = -0.45
-let hi_b = 0.35
+* start each search on a bracket about the nominal balance, and widen an end to the outer bracket
+* where a balance lies outside
+* The start brackets hold balances with up to about 0.17 V of offset, and the outer brackets 3 sigma
+* of offset on a balance of either sign. A reversed integrator pair puts a balance near -0.14 V at
+* ss_cold, where the bench must still print its negative gain.
+let lo_a = -0.10
+let hi_a = 0.25
+let lo_b = -0.25
+let hi_b = 0.10
+let outer_lo_a = -0.35
+let outer_hi_a = 0.45
+let outer_lo_b = -0.45
+let outer_hi_b = 0.35
 let t_lo_a = 0
 let t_hi_a = 0
 let t_lo_b = 0
@@ -90,8 +96,14 @@ let f_lo_a = 0
 let f_hi_a = 0
 let f_lo_b = 0
 let f_hi_b = 0
-let side_a = 0
-let side_b = 0
+let xa_prev = 0
+let xb_prev = 0
+let fa_prev = 0
+let fb_prev = 0
+let new_end_a = 2
+let new_end_b = 2
+let widened_a = 0
+let widened_b = 0
 let xa_now = lo_a
 let xb_now = lo_b
 let pass = 0
@@ -110,12 +122,12 @@ let c2_minus = 0
 let c3_rest = 0
 let c3_eval = 0
 
-* search both balances by Illinois false position, a fixed number of passes
+* search both balances by secant steps inside a bracket, at most ten passes
 * The imbalance is read when the integration nodes have fallen by a tenth, before the latch
 * turns on. Later, its feedback onto those nodes puts a step into the imbalance at the balance.
 * The search runs on the sampled input, and each end of a bracket keeps the top-plate difference
 * that it gave just before the firing, so the balance is found in top-plate volts.
-while pass lt 8
+while pass lt 10
   alterparam xa = $&xa_now
   alterparam xb = $&xb_now
   reset
@@ -205,83 +217,163 @@ while pass lt 8
     let vcm_low = vcmlow
   end
 
-  * keep the bracket, halving the weight of an end that stays twice
-  if pass eq 0
+  * keep the bracket on the last reading of each sign
+  * new_end is 2 while the trial point is a new low end, 1 while it is a new high end.
+  let pending_a = new_end_a
+  let pending_b = new_end_b
+  if new_end_a eq 2
     let f_lo_a = fa
-    let f_lo_b = fb
     let t_lo_a = top_a
+  end
+  if new_end_a eq 1
+    let f_hi_a = fa
+    let t_hi_a = top_a
+  end
+  if new_end_b eq 2
+    let f_lo_b = fb
     let t_lo_b = top_b
   end
-  if pass eq 1
-    let f_hi_a = fa
+  if new_end_b eq 1
     let f_hi_b = fb
-    let t_hi_a = top_a
     let t_hi_b = top_b
-    if f_lo_a * f_hi_a ge 0 or f_lo_b * f_hi_b ge 0
-      echo integrator bench: a balance lies outside its bracket
-      let failed = 1
-      break
-    end
   end
-  if pass gt 1
+  if new_end_a eq 0
     if fa * f_hi_a gt 0
       let hi_a = xa_now
       let f_hi_a = fa
       let t_hi_a = top_a
-      if side_a eq 1
-        let f_lo_a = f_lo_a / 2
-      end
-      let side_a = 1
     else
       let lo_a = xa_now
       let f_lo_a = fa
       let t_lo_a = top_a
-      if side_a eq -1
-        let f_hi_a = f_hi_a / 2
-      end
-      let side_a = -1
     end
+  end
+  if new_end_b eq 0
     if fb * f_hi_b gt 0
       let hi_b = xb_now
       let f_hi_b = fb
       let t_hi_b = top_b
-      if side_b eq 1
-        let f_lo_b = f_lo_b / 2
-      end
-      let side_b = 1
     else
       let lo_b = xb_now
       let f_lo_b = fb
       let t_lo_b = top_b
-      if side_b eq -1
-        let f_hi_b = f_hi_b / 2
+    end
+  end
+  let new_end_a = 0
+  let new_end_b = 0
+
+  * read the high ends in the second pass
+  if pass eq 0
+    let new_end_a = 1
+    let new_end_b = 1
+  end
+
+  * widen towards the end whose imbalance is smaller, once
+  if pending_a eq 1 or (pending_a eq 2 and pass gt 0)
+    if f_lo_a * f_hi_a ge 0
+      if widened_a eq 1
+        echo integrator bench: a balance lies outside its bracket
+        let failed = 1
+        break
       end
-      let side_b = -1
+      let widened_a = 1
+      if abs(f_hi_a) lt abs(f_lo_a)
+        let lo_a = hi_a
+        let f_lo_a = f_hi_a
+        let t_lo_a = t_hi_a
+        let hi_a = outer_hi_a
+        let new_end_a = 1
+      else
+        let hi_a = lo_a
+        let f_hi_a = f_lo_a
+        let t_hi_a = t_lo_a
+        let lo_a = outer_lo_a
+        let new_end_a = 2
+      end
+    end
+  end
+  if pending_b eq 1 or (pending_b eq 2 and pass gt 0)
+    if f_lo_b * f_hi_b ge 0
+      if widened_b eq 1
+        echo integrator bench: a balance lies outside its bracket
+        let failed = 1
+        break
+      end
+      let widened_b = 1
+      if abs(f_hi_b) lt abs(f_lo_b)
+        let lo_b = hi_b
+        let f_lo_b = f_hi_b
+        let t_lo_b = t_hi_b
+        let hi_b = outer_hi_b
+        let new_end_b = 1
+      else
+        let hi_b = lo_b
+        let f_hi_b = f_lo_b
+        let t_hi_b = t_lo_b
+        let lo_b = outer_lo_b
+        let new_end_b = 2
+      end
     end
   end
 
-  * next trial point
+  * next trial point: a new end, else the secant through the last two readings where it falls
+  * inside the bracket, else the false-position point
   let xa_last = xa_now
   let xb_last = xb_now
-  if pass eq 0
+  if new_end_a eq 1
     let xa_now = hi_a
-    let xb_now = hi_b
-  else
+  end
+  if new_end_a eq 2
+    let xa_now = lo_a
+  end
+  if new_end_a eq 0
     let xa_now = (lo_a * f_hi_a - hi_a * f_lo_a) / (f_hi_a - f_lo_a)
+    if fa ne fa_prev
+      let secant = xa_last - fa * (xa_last - xa_prev) / (fa - fa_prev)
+      if secant gt lo_a and secant lt hi_a
+        let xa_now = secant
+      end
+    end
+  end
+  if new_end_b eq 1
+    let xb_now = hi_b
+  end
+  if new_end_b eq 2
+    let xb_now = lo_b
+  end
+  if new_end_b eq 0
     let xb_now = (lo_b * f_hi_b - hi_b * f_lo_b) / (f_hi_b - f_lo_b)
+    if fb ne fb_prev
+      let secant = xb_last - fb * (xb_last - xb_prev) / (fb - fb_prev)
+      if secant gt lo_b and secant lt hi_b
+        let xb_now = secant
+      end
+    end
   end
   echo search pass $&pass at $&xa_last $&xb_last gives $&fa $&fb
+  let xa_prev = xa_last
+  let xb_prev = xb_last
+  let fa_prev = fa
+  let fb_prev = fb
   let pass = pass + 1
+
+  * stop once both trial points move by less than 100 uV
+  if new_end_a eq 0 and new_end_b eq 0
+    if abs(xa_now - xa_last) lt 100e-6 and abs(xb_now - xb_last) lt 100e-6
+      break
+    end
+  end
 end
 
 if failed eq 1
   quit 1
 end
 
-* the balance is the last false-position point, settled once it moved by less than 200 uV
-* One percent of the pair ratio is about 0.8 mV of balance, and the imbalance's numerical noise
-* at ff_hot moves the last passes by up to about 0.1 mV. The top plates follow the sampled input
-* in proportion, so the same interpolation over the top-plate readings gives the balance.
+* the balance interpolates the bracket, settled once the trial point moved by less than 200 uV
+* The loop stops at 100 uV, and the bound holds a search that ran out of passes. One percent of the
+* pair ratio is about 0.8 mV of balance, and the imbalance's numerical noise at ff_hot moves the
+* last passes by up to about 0.1 mV. The top plates follow the sampled input in proportion, so the
+* same interpolation over the top-plate readings gives the balance.
 let step_a = abs(xa_now - xa_last)
 let step_b = abs(xb_now - xb_last)
 let search_step_uv = max(step_a, step_b) * 1e6

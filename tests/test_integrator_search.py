@@ -90,7 +90,9 @@ def run_search(tmp_path, pair_ratio=14.0, offset=0.02, clock=FIRING):
     return result.returncode, figures, result.stdout
 
 
-@pytest.mark.parametrize("pair_ratio, offset", [(14.0, 0.02), (10.0, -0.04), (16.5, 0.09)])
+# the last three balances lie outside the start brackets, and the last pair is reversed
+@pytest.mark.parametrize("pair_ratio, offset", [(14.0, 0.02), (10.0, -0.04), (16.5, 0.09), (14.0, -0.2),
+                                                (14.0, 0.25), (-14.0, 0.05)])
 def test_search_finds_a_known_balance(tmp_path, pair_ratio, offset):
     code, figures, log = run_search(tmp_path, pair_ratio, offset)
     assert code == 0, log[-2000:]
