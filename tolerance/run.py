@@ -12,13 +12,21 @@ sys.path.insert(0, str(ROOT))
 
 from model.waveform import conversions, read_table  # noqa: E402
 
-CONFIG = ROOT / "signoff" / "colshape.toml"
+CONFIGS = {name: ROOT / "signoff" / f"{name}.toml" for name in ("colshape", "nscore")}
 WORK = ROOT / "build" / "tolerance"
 TABLE = ROOT / "doc" / "tolerance.md"
 
 # Converter decks compare codes, block decks their main figure
 CODE_BENCHES = ["ns_dc", "ns_sine", "testmode"]
-FIGURE_BENCHES = {"decision": ("time_ns", 0.02), "integrator": ("gain", 0.005)}
+FIGURE_BENCHES = {"decision": ("time_ns", 0.02), "integrator": ("gain", 0.005),
+                  "core_decision": ("time_ns", 0.02)}
+
+# table name: configuration and bench name in it
+LOCATIONS = {"core_decision": ("nscore", "decision")}
+
+
+def location(name):
+    return LOCATIONS.get(name, ("colshape", name))
 
 
 class InputError(Exception):
@@ -47,9 +55,10 @@ def tighten(deck, path):
     return deck, float(options[0]), tight
 
 
-def write_config(benches):
-    """Copy the sign-off configuration with the tightened decks under another name."""
-    text = CONFIG.read_text()
+def write_config(config_name, benches):
+    """Copy one sign-off configuration with the tightened decks under another name."""
+    source_config = CONFIGS[config_name]
+    text = source_config.read_text()
     config = tomllib.loads(text)
     settings = {}
     for bench in config.get("bench", []):
@@ -57,33 +66,32 @@ def write_config(benches):
             continue
         source = ROOT / bench["deck"]
         deck, normal, tight = tighten(source.read_text(), source)
-        target = WORK / "decks" / source.name
+        target = WORK / "decks" / config_name / source.name
         target.parent.mkdir(parents=True, exist_ok=True)
         target.write_text(deck)
         settings[bench["name"]] = (normal, tight)
         text = text.replace(f'deck = "{bench["deck"]}"', f'deck = "{target.relative_to(ROOT)}"')
     missing = sorted(set(benches) - set(settings))
     if missing:
-        raise InputError(f"{CONFIG} has no deck for {', '.join(missing)}")
+        raise InputError(f"{source_config} has no deck for {', '.join(missing)}")
 
     # the tight runs take up to twice as long
     text = re.sub(r"^minutes = (\d+)", lambda m: f"minutes = {2 * int(m.group(1))}", text, flags=re.M)
-    text = re.sub(r'^name = "colshape"', 'name = "tolerance"', text, count=1, flags=re.M)
+    text = re.sub(rf'^name = "{config_name}"', f'name = "tolerance_{config_name}"', text, count=1, flags=re.M)
     text = re.sub(r"^\[\[fault\]\].*?(?=^\[|\Z)", "", text, flags=re.M | re.S)
-    path = WORK / "tolerance.toml"
+    path = WORK / f"tolerance_{config_name}.toml"
     path.write_text(text)
     return path, settings
 
 
-def simulate(config, bench, cores):
-    name = "colshape" if config == CONFIG else "tolerance"
-    out = WORK / f"{name}.{bench}"
-    report(f"running {bench} under {name}")
+def simulate(config, name, bench, setting, cores):
+    out = WORK / f"{setting}.{name}"
+    report(f"running {name} at the {setting} setting")
     result = subprocess.run(["signoff", "sim", str(config.relative_to(ROOT)), bench, "--samples", "0",
                              "-j", str(cores), "--out", str(out.relative_to(ROOT))],
                             cwd=ROOT, capture_output=True, text=True)
-    (WORK / f"{name}.{bench}.log").write_text(result.stdout + result.stderr)
-    report(f"{bench} under {name} finished with status {result.returncode}")
+    (WORK / f"{setting}.{name}.log").write_text(result.stdout + result.stderr)
+    report(f"{name} at the {setting} setting finished with status {result.returncode}")
     return out / "spec" / bench
 
 
@@ -98,9 +106,9 @@ def read_figure(folder, figure):
     return float(values[-1]) if values else None
 
 
-def compare(bench, corner, normal, tight):
+def compare(name, corner, normal, tight):
     """One table row: what changed between the two tolerances."""
-    if bench in CODE_BENCHES:
+    if name in CODE_BENCHES:
         try:
             first, second = read_codes(normal / corner), read_codes(tight / corner)
         except (ValueError, OSError) as error:
@@ -109,7 +117,7 @@ def compare(bench, corner, normal, tight):
             return f"{first.size} against {second.size}", "", "fail (the code counts differ)"
         changed = int((first != second).sum())
         return f"{first.size}", f"{changed}", "pass" if changed == 0 else "fail"
-    figure, tolerance = FIGURE_BENCHES[bench]
+    figure, tolerance = FIGURE_BENCHES[name]
     first, second = read_figure(normal / corner, figure), read_figure(tight / corner, figure)
     if first is None or second is None:
         return f"{figure}: no value", "", "fail (a run printed no figure)"
@@ -119,15 +127,16 @@ def compare(bench, corner, normal, tight):
 
 
 def views():
-    """Which view of each block the configuration simulates."""
-    config = tomllib.loads(CONFIG.read_text())
+    """Which view of each block the converter's configuration simulates."""
+    config = tomllib.loads(CONFIGS["colshape"].read_text())
     drawn = [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
     drawn_text = f"{', '.join(drawn)} from the extracted layout" if drawn else "no block from a layout"
     return f"{drawn_text} and every other block from its schematic"
 
 
-def corners_of(bench):
-    limits = tomllib.loads((ROOT / "signoff" / "colshape.limits.toml").read_text())
+def corners_of(name):
+    config_name, bench = location(name)
+    limits = tomllib.loads((ROOT / "signoff" / f"{config_name}.limits.toml").read_text())
     names = [corner["name"] for corner in limits["corner"]]
     for row in limits.get("spec", []):
         if row["figure"].split(".")[0] == bench and "corners" in row:
@@ -148,10 +157,18 @@ def main(argv):
         raise InputError("--jobs and --cores must be at least 1")
 
     WORK.mkdir(parents=True, exist_ok=True)
-    config, settings = write_config(args.benches)
+    tight_configs, settings = {}, {}
+    for config_name in sorted({location(name)[0] for name in args.benches}):
+        benches = [location(name)[1] for name in args.benches if location(name)[0] == config_name]
+        tight_configs[config_name], found = write_config(config_name, benches)
+        settings.update({name: found[location(name)[1]] for name in args.benches
+                         if location(name)[0] == config_name})
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        runs = {(bench, name): pool.submit(simulate, path, bench, args.cores)
-                for bench in args.benches for name, path in (("tight", config), ("normal", CONFIG))}
+        runs = {}
+        for name in args.benches:
+            config_name, bench = location(name)
+            for setting, config in (("tight", tight_configs[config_name]), ("normal", CONFIGS[config_name])):
+                runs[(name, setting)] = pool.submit(simulate, config, name, bench, setting, args.cores)
         folders = {key: future.result() for key, future in runs.items()}
 
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
@@ -160,16 +177,18 @@ def main(argv):
                            capture_output=True, text=True).stdout.strip()
     rows = []
     failures = 0
-    for bench in args.benches:
-        normal, tight = settings[bench]
-        for corner in corners_of(bench):
-            compared, changed, verdict = compare(bench, corner, folders[(bench, "normal")],
-                                                 folders[(bench, "tight")])
+    for name in args.benches:
+        normal, tight = settings[name]
+        for corner in corners_of(name):
+            compared, changed, verdict = compare(name, corner, folders[(name, "normal")],
+                                                 folders[(name, "tight")])
             failures += not verdict.startswith("pass")
-            rows.append(f"| {bench} | {corner} | {normal:g} | {tight:g} | {compared} | {changed} | {verdict} |")
-            report(f"{bench} at {corner}: {verdict}")
+            rows.append(f"| {name} | {corner} | {normal:g} | {tight:g} | {compared} | {changed} | {verdict} |")
+            report(f"{name} at {corner}: {verdict}")
 
-    TABLE.write_text("\n".join([
+    # a partial run leaves the record alone
+    table = TABLE if set(args.benches) == set(CODE_BENCHES) | set(FIGURE_BENCHES) else WORK / "partial.md"
+    table.write_text("\n".join([
         "# Simulator tolerance",
         "",
         "Generated by tolerance/run.py (`make tolerance`); edit the script, not this file.",
@@ -177,7 +196,10 @@ def main(argv):
         "Every deck that contains the comparator is run twice at each of its corners with nominal devices,",
         "once as signed off and once with reltol divided by ten and every transient step halved. A converter",
         "deck passes when no code changes, a block deck when its main figure moves by less than 2%",
-        "(decision time) or 0.5% (integrator gain).",
+        "(decision time) or 0.5% (integrator gain). core_decision is the decision deck of the core's own",
+        "configuration. The model bench runs the integrator deck and the agreement bench runs ns_sine's deck,",
+        "so their rows here stand for both. The model bench's noise deck, whose transient only sets the",
+        "bias of its .noise run, is not compared.",
         "",
         f"Run of commit {commit}{' with uncommitted changes' if dirty else ''}, {views()}.",
         "",
@@ -186,7 +208,7 @@ def main(argv):
         *rows,
         "",
     ]))
-    report(f"wrote {TABLE.relative_to(ROOT)}, {failures} of {len(rows)} comparisons failed")
+    report(f"wrote {table.relative_to(ROOT)}, {failures} of {len(rows)} comparisons failed")
     return 1 if failures else 0
 
 
