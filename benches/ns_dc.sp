@@ -14,10 +14,11 @@ vsinn sinn 0 pwl(0 {vcmin - level} 5.62u {vcmin - level} 5.621u {vcmin + level})
 + v(xadc.vcm)
 
 * tighten the tolerance, because a decision flipped by integration error moves C3 and every later code
-* A 1 ns step at this reltol reorders a few codes within their averages, so the step stays at 0.2 ns.
+* At reltol=1e-4 the slowly rising integrator state of a DC input met its threshold one sample early at
+* ss_cold. At 1e-5 a 1 ns step gave the same codes there as 0.2 ns, 0.1 ns and 1e-6 with 0.1 ns.
 * KLU gives the same codes as the default solver in about two thirds of the time.
-.option reltol=1e-4 klu
-.tran 0.2n 11.2u
+.option reltol=1e-5 klu
+.tran 1n 11.2u
 
 .control
 run
