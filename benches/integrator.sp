@@ -69,7 +69,7 @@ xcore top_p top_n vcm comp_clk share_top share_c3 hold outp outn vdda vddd 0 nsc
 xlatch outn outp q q_n vdda 0 srlatch
 
 * tighten the tolerance, at the default the integration error outweighs a 1 mV input
-* A tenth of this reltol with half the step moved the gain by 0.14% at tt, with a narrower bracket.
+* A tenth of this reltol with half the step moved the gain by at most 0.14%, at tt.
 .option reltol=1e-4
 
 .control

@@ -71,7 +71,7 @@ A second set of faults came from the first full run at every corner with mismatc
      - The whole-converter decks ran at ngspice's default tolerance. At ss_cold the test-mode deck converted the held input of code 13 as 13, 13, 13, 10 and 21 in five frames, and 242 as 237, because integration error on the comparator's integration nodes decided inputs near a balance.
      - high
      - Every deck that holds the comparator sets its own ``reltol`` and step (testmode and ns_sine 1e-4 with a 0.2 ns step, ns_dc, decision and integrator 1e-5), chosen so that a tenth of the tolerance and half the step change no code. ``make tolerance`` repeats that comparison and writes the table Simulator tolerance in the doc folder. The failure note Whole-converter codes set by the simulator tolerance has the runs that chose each setting.
-     - testmode, ns_dc and ns_sine at every corner in CI, and ``make tolerance``. Result: testmode converts its eight inputs with no error and no offset at tt, ss_cold and ff_hot, ns_dc gives 0.107, 0.170 and 0.107 LSB, and ns_sine 0.134 LSB rms at tt. The tightened runs of the failure note left every code unchanged. A full ``make tolerance`` run of this commit had not finished when these results were written, so its table is not yet in the doc folder.
+     - testmode, ns_dc and ns_sine at every corner in CI, and ``make tolerance``. Result: testmode converts its eight inputs with no error and no offset at tt, ss_cold and ff_hot, ns_dc gives 0.107, 0.170 and 0.107 LSB, and ns_sine 0.134 LSB rms at tt. The tightened runs of the failure note left every code unchanged. A full ``make tolerance`` run of this commit had not finished when these results were written, so its table is not yet in the doc folder. ns_dc later ran at 1e-4 for CI time, flipped a decision at ss_cold, and went back to 1e-5 with a 1 ns step (failure note ns_dc codes at ss_cold set by the tolerance), and the table of the later run holds every deck at every corner.
    * - R2
      - ns1, ns2, r2 and r3 were standard-threshold transmission gates carrying mid-rail voltages. At ss_cold ns1 and r2 were about 1.1 MOhm and ns2 0.45 MOhm at 0.9 V, so the first sharing kept 0.15 of the residue instead of 8/9, the zero read 0.963 and r3 could not clear C3 in its half cycle.
      - high
@@ -80,7 +80,7 @@ A second set of faults came from the first full run at every corner with mismatc
    * - R3
      - The gain bench could not give g. Its secant search started from fixed points and ran six passes, so 10 of 15 runs printed no gain, and at ss_cold its standard-threshold top-plate drive switch passed 29.6 mV of a 70 mV residue, which made g read 33.
      - high
-     - Each balance is found by Illinois false position inside a fixed bracket in eight passes, the imbalance is read before the latch conducts, a run whose balance leaves its bracket, whose comparator does not fire, whose readings fail or whose last step exceeds 200 uV exits with an error, and every figure checks that its measure ran. The zero comes from the difference of a +R and a -R frame. The failure note Gain search that did not settle gives the causes.
+     - Each balance is found by Illinois false position inside a fixed bracket in eight passes, the imbalance is read before the latch conducts, a run whose balance leaves its bracket, whose comparator does not fire, whose readings fail or whose last step exceeds 200 uV exits with an error, and every figure checks that its measure ran. The zero comes from the difference of a +R and a -R frame. The failure note Gain search that did not settle gives the causes. To save CI time the search later took secant steps from a bracket about the nominal balance, widened once where needed, and stops once a step is under 100 uV, in four to seven passes (failure note Bench steps cut for CI time).
      - integrator bench, 5 mismatch samples at every corner, and ``tests/test_integrator_search.py``, which runs the bench's own search on a stand-in circuit with a known pair ratio, offset, sharing loss and zero. Result: all 18 runs print their figures. The mean balance of the samples, the input-referred offset, lies between -52.2 and +15.7 mV. Each of the 18 runs took about 5 minutes of wall time in CI, with eight runs at once on 8 cores.
    * - R4
      - g was measured with driven top plates and an ideal 0.90 V vcm, while in the converter the top plates float after the sampler's switches open and vcm comes from the divider, 30 to 90 mV lower. g read 12.3 to 12.5, below the middle of its window, and the kickback onto C3 was 13 to 23 mV per firing.

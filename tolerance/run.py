@@ -173,8 +173,8 @@ def main(argv):
 
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                             text=True).stdout.strip() or "unknown"
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                           capture_output=True, text=True).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":!doc",
+                            ":!README.md"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
     rows = []
     failures = 0
     for name in args.benches:
@@ -201,7 +201,7 @@ def main(argv):
         "so their rows here stand for both. The model bench's noise deck, whose transient only sets the",
         "bias of its .noise run, is not compared.",
         "",
-        f"Run of commit {commit}{' with uncommitted changes' if dirty else ''}, {views()}.",
+        f"Run of commit {commit}{' with uncommitted changes outside the documents' if dirty else ''}, {views()}.",
         "",
         "| Bench | Corner | reltol | Tight reltol | Codes or figure | Changed | Result |",
         "|---|---|---|---|---|---|---|",

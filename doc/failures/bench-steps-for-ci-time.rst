@@ -40,3 +40,28 @@ fell outside the bracket and the run printed no gain. The bench again brackets e
 -0.35 to 0.45 V and from -0.45 to 0.35 V, as in the first release, where the fault was caught at
 every sample. With that bracket, ``signoff sim`` of the integrator at ss_cold gave g from 11.88 to 14.13 over
 the five samples, and on a copy with the pair reversed -14.18 to -11.83, a figure at every sample.
+
+The ns_dc setting chosen here did not hold at ss_cold, where it flipped a decision (failure note on
+the ns_dc codes at ss_cold). ns_dc went back to ``reltol=1e-5``, with a 1 ns step.
+
+The integrator search was cut again later, from eight passes to four to seven. Most of the eight
+passes went into the 0.8 V bracket, whose false-position points came within 8 mV of the balance
+only in the third pass, and into two passes after the balance had settled to a few microvolts. The
+search now starts on a bracket from -0.10 to 0.25 V and from -0.25 to 0.10 V, which holds a balance
+with up to about 0.17 V of offset, and widens an end once to the old bracket where a balance lies
+outside. Inside the bracket it steps to the secant through its last two readings, and it stops once
+both trial points move by less than 100 uV. ``signoff sim`` of the integrator with the search of
+commit 51ffb88, on a machine busy with seven other simulations, gave these results over the five
+samples and the nominal devices of each corner:
+
+| Corner | g over the samples | Nominal g | Passes | Minutes a run |
+|---|---|---|---|---|
+| tt | 11.98 to 13.81 | 12.745 | 5 | 1.7 |
+| ss_cold | 11.88 to 14.13 | 12.834 | 5 to 8 | 1.9 |
+| ff_hot | 11.87 to 13.45 | 12.531 | 4 to 6 | 1.5 |
+
+Each g equals that of the eight-pass search in the CI run of 51ce442 to the printed digits. The
+ss_cold runs still stopped at 50 uV, and at sample 2 the imbalance's numerical noise held the secant
+steps near 50 uV for three passes, so the stop was raised to 100 uV, an eighth of a percent of g.
+On a copy with the integrator pair reversed, also with the 50 uV stop, the search widened its
+bracket at ss_cold sample 5 and gave -14.29 there, and -11.92 to -13.95 at the other samples.

@@ -98,11 +98,11 @@ Every row is judged on one bench, at the corners and mismatch samples that the l
 | Bench | Configuration | What it measures | Rows | Corners and samples | Minutes a run |
 |---|---|---|---|---|---|
 | model | colshape | a, g, the offset and the bit weights from the integrator and cdac decks, the comparator's .noise estimate at its mid-integration bias, then the loop model's SNDR on a 65,536-sample record | sndr, sndr_stretch | tt, ss_cold, ff_hot, 5 samples each | 3.0 to 3.8 |
-| integrator | colshape | Two balance searches of the comparator at residues of +10 and -10 LSB on C3, with the sampler and both CDAC sides, for g, the NTF zero, the offset and the kickback | integrator_gain, ntf_zero | 5 samples at each corner for the gain, nominal devices at each corner for the zero | 2.3 to 3.1 |
+| integrator | colshape | Two balance searches of the comparator at residues of +10 and -10 LSB on C3, with the sampler and both CDAC sides, for g, the NTF zero, the offset and the kickback. Each search starts on a bracket about its nominal balance, widens it once where the balance lies outside, and takes secant steps until they move less than 100 uV, in four to seven passes of one ngspice run | integrator_gain, ntf_zero | 5 samples at each corner for the gain, nominal devices at each corner for the zero | 2.3 to 3.1 |
 | decision | colshape | Clock edge to the SR latch's decision at 1 mV of each sign, and the energy per decision | decision_time | tt, ss_cold, ff_hot | 0.05 to 0.07 |
 | cdac | colshape | Each bit's weight on one CDAC side with its estimated parasitics, the LSB array against binary, and the settling | lsb_array_weight | tt, ss_cold, ff_hot | 0.5 to 0.6 |
 | testmode | colshape | Whole converter in test mode, eight DC inputs from code 13 to code 242, one conversion each after a warm-up | testmode_error, testmode_offset | tt, ss_cold, ff_hot | 4.3 to 5.1 |
-| ns_dc | colshape | Whole converter in noise-shaping mode, DC at -1 dBFS of each sign, 8-sample averages after three warm-up samples | ns_function | tt, ss_cold, ff_hot | 10.4 to 11.0 |
+| ns_dc | colshape | Whole converter in noise-shaping mode, DC at -1 dBFS of each sign, 8-sample averages after three warm-up samples, at reltol 1e-5 | ns_function | tt, ss_cold, ff_hot | 10.4 to 11.0 |
 | ns_sine | colshape | Whole converter in noise-shaping mode, a 25 kHz sine at -1 dBFS over 40 samples, and the analog power | ns_function_typical, analog_power, analog_power_stretch | tt | 15.5 |
 | agreement | colshape | The ns_sine run against the model with its noise off on the same sampled inputs, with a, g and the weights from the integrator and cdac decks | model_agreement | tt | 17.2 |
 | logic | colshape | Self-checking RTL bench of sar_control against its frame model in Icarus | logic_bench | one run | under 0.1 |
@@ -123,7 +123,7 @@ make test
 
 `make sim` builds every netlist, the core's layout (build/gds/nscore.gds, drawn by layout/nscore.tcl in Magic) and the logic, runs the whole converter in noise-shaping mode on an in-band sine at the typical corner, and prints the codes, their 8-sample averages against the ideal code, and the analog power. `make test` runs pytest and `signoff run` on every configuration in signoff/, and prints the pending list. CI runs `make test` through .ci/run.
 
-Five longer checks stay out of CI, and each writes its results into doc/. `make crossings` runs each block's shortest bench at four crossing corners (doc/crossings.md), and `make tolerance` runs every deck that holds the comparator again at a tenth of its reltol and half its time step and compares the codes (doc/tolerance.md). `make records` runs the model's long records from the model bench's parameters files in doc/records: SNDR against input level and against g, the static linearity of the weights, the spectra at tt and at the worst sample, the NTF and the noise budget. It also runs the loop on 1000 sets of CDAC weights drawn from the MIM mismatch of the schematic's units, dummy and bridge, with a, g, the offset and the noise of the worst sample (doc/records/weight_spread.md; `WORST_PARAMETERS=FILE` names another parameters file). Its plots need matplotlib (`python3 -m pip install matplotlib`), which CI does not install because no test imports it. `make noise` measures the comparator's noise per decision with a transient S-curve on the extracted core at tt and ss_cold, with seeded noise currents on the pairs, and sets it beside the model bench's `.noise` estimate (doc/records/comparator_noise.md, about 40 CPU-minutes a corner). `make agreement-record` runs the whole converter at tt on a coherent 7.8125 kHz sine of 256 samples, runs the model with its noise off on the same sampled inputs, and compares their in-band spectra (doc/records/agreement_sine.md). It simulates 130 us in one ngspice run through agreement/agreement.toml, with ns_sine's tolerance and step, and lies outside signoff/ so that CI leaves it out. `make agreement-record AGREEMENT_SAMPLES=16` checks the tooling in a short run, whose table without a spectrum goes to build/agreement/. noise/ and agreement/ hold their configurations for the same reason.
+Five longer checks stay out of CI, and each writes its results into doc/. `make crossings` runs each block's shortest bench at four crossing corners (doc/crossings.md), and `make tolerance` runs every deck that holds the comparator, the core's own decision deck too, again at a tenth of its reltol and half its time step and compares the codes or the main figure (doc/tolerance.md). A run of some benches only writes its table under build/tolerance/. `make records` runs the model's long records from the model bench's parameters files in doc/records: SNDR against input level and against g, the static linearity of the weights, the spectra at tt and at the worst sample, the NTF and the noise budget. It also runs the loop on 1000 sets of CDAC weights drawn from the MIM mismatch of the schematic's units, dummy and bridge, with a, g, the offset and the noise of the worst sample (doc/records/weight_spread.md; `WORST_PARAMETERS=FILE` names another parameters file). Its plots need matplotlib (`python3 -m pip install matplotlib`), which CI does not install because no test imports it. `make noise` measures the comparator's noise per decision with a transient S-curve on the extracted core at tt and ss_cold, with seeded noise currents on the pairs, and sets it beside the model bench's `.noise` estimate (doc/records/comparator_noise.md, about 40 CPU-minutes a corner). `make agreement-record` runs the whole converter at tt on a coherent 7.8125 kHz sine of 256 samples, runs the model with its noise off on the same sampled inputs, and compares their in-band spectra (doc/records/agreement_sine.md). It simulates 130 us in one ngspice run through agreement/agreement.toml, with ns_sine's tolerance and step, and lies outside signoff/ so that CI leaves it out. `make agreement-record AGREEMENT_SAMPLES=16` checks the tooling in a short run, whose table without a spectrum goes to build/agreement/. noise/ and agreement/ hold their configurations for the same reason.
 
 ## Open items
 
