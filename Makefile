@@ -82,7 +82,7 @@ test: all pytest signoff
 CROSSINGS_JOBS ?= 4
 CROSSINGS_COMMIT ?= $(shell git describe --always --dirty 2>/dev/null)
 
-.PHONY: crossings agreement-record
+.PHONY: crossings agreement-record agreement-pool
 
 crossings: all
 	$(PYTHON) crossings/run.py --jobs $(CROSSINGS_JOBS) --commit "$(CROSSINGS_COMMIT)"
@@ -104,14 +104,32 @@ records:
 	$(PYTHON) -m model.weight_spread --parameters $(WORST_PARAMETERS) \
 	  --reference doc/records/parameters_tt.toml --output doc/records --jobs $(RECORDS_JOBS)
 
-# whole converter against the model on a coherent sine at tt, outside CI
-# A run shorter than 256 samples checks the tooling only and writes its table under build/.
+# whole converter against the model at tt, outside CI: four runs side by side on coherent sines
+# (bin:phase in degrees), one core each, then one record that pools them
+# A run shorter than 256 samples checks the tooling only and writes its record under build/.
 AGREEMENT_SAMPLES ?= 256
-AGREEMENT_TABLE ?= $(if $(filter 256,$(AGREEMENT_SAMPLES)),doc/records/agreement_sine.md,build/agreement/sine_$(AGREEMENT_SAMPLES).md)
+AGREEMENT_RUNS ?= 1:0 2:0 3:0 1:90
+AGREEMENT_OUT ?= build/agreement/samples$(AGREEMENT_SAMPLES)
+AGREEMENT_RECORD ?= $(if $(filter 256,$(AGREEMENT_SAMPLES)),doc/records/agreement.md,$(AGREEMENT_OUT)/agreement_$(AGREEMENT_SAMPLES).md)
+AGREEMENT_FOLDERS = $(foreach run,$(AGREEMENT_RUNS),$(AGREEMENT_OUT)/bin$(word 1,$(subst :, ,$(run)))_phase$(word 2,$(subst :, ,$(run))))
 
 agreement-record: all
-	signoff sim agreement/agreement.toml record --corner tt --samples 0 -j 1 \
-	  -D samples=$(AGREEMENT_SAMPLES) -D table=$(AGREEMENT_TABLE) --out build/agreement
+	mkdir -p $(AGREEMENT_OUT)
+	status=0; pids=; \
+	for run in $(AGREEMENT_RUNS); do \
+	  bin=$${run%%:*}; phase=$${run#*:}; folder=$(AGREEMENT_OUT)/bin$${bin}_phase$${phase}; \
+	  signoff sim agreement/agreement.toml record --corner tt --samples 0 -j 1 \
+	    -D samples=$(AGREEMENT_SAMPLES) -D bin=$$bin -D phase=$$phase --out $$folder \
+	    > $$folder.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	if [ $$status -ne 0 ]; then echo "agreement-record: a run failed, see $(AGREEMENT_OUT)/*.log"; exit 1; fi
+	$(MAKE) agreement-pool
+
+# pool the four runs' folders into the record, without simulating again
+agreement-pool:
+	$(PYTHON) agreement/record.py pool --samples $(AGREEMENT_SAMPLES) --record $(AGREEMENT_RECORD) \
+	  $(AGREEMENT_FOLDERS)
 
 # comparator noise S-curve at tt and ss_cold, outside CI
 NOISE_COMMIT ?= $(shell git describe --always --dirty 2>/dev/null)

@@ -4,15 +4,16 @@ Colshape agreement record sine
 
 vtest test_source 0 0
 
-* coherent sine at -1 dBFS, one cycle in 256 samples
+* agreement/record.py adds the sine's bin and phase, and the tolerance options and the transient step of ns_sine.sp here
+
+* coherent sine at -1 dBFS, sine_bin cycles in 256 samples, starting at sine_phase degrees
 .param amplitude = {0.9 * 10 ** (-1 / 20) / 2}
-vsinp sinp 0 sin({vcmin} {amplitude} 7.8125k 0)
-vsinn sinn 0 sin({vcmin} {-amplitude} 7.8125k 0)
+.param sine_frequency = {sine_bin * 7.8125k}
+vsinp sinp 0 sin({vcmin} {amplitude} {sine_frequency} 0 0 {sine_phase})
+vsinn sinn 0 sin({vcmin} {-amplitude} {sine_frequency} 0 0 {sine_phase})
 
 .save v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(valid)
 + v(sinp) v(sinn)
-
-* agreement/record.py adds the tolerance options and the transient step of ns_sine.sp here
 
 .control
 run

@@ -3,19 +3,24 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+from scipy.signal.windows import tukey
+from scipy.stats import chi2
 
-from model.spectrum import BAND, SAMPLE_RATE
+from model.spectrum import BAND, LOBE_BINS, SAMPLE_RATE, window
 from model.transfer import CODES
 from model.waveform import conversions, read_table
-
-# transistor bins this far above the model's are named as an excess
-EXCESS_DB = 3.0
 
 # one-sided power of a full-scale sine, in squared codes
 FULL_SCALE_POWER = (CODES / 2) ** 2 / 2
 
 # powers below this count as -300 dBFS
 FLOOR = 1e-30 * FULL_SCALE_POWER
+
+# share of the record in the decimation filter's cosine taper
+TAPER = 0.25
+
+# confidence of the upper bound on the pooled in-band difference power
+CONFIDENCE = 0.90
 
 
 @dataclass(frozen=True)
@@ -27,8 +32,41 @@ class Inband:
     sndr_db: float
 
 
+@dataclass(frozen=True)
+class Pooled:
+    """In-band power of the code difference pooled over runs, with its upper bound."""
+    runs: int
+    bins: int
+    degrees_of_freedom: float
+    power: float
+    upper: float
+    confidence: float
+
+    @property
+    def power_dbfs(self):
+        return float(dbfs(self.power))
+
+    @property
+    def upper_dbfs(self):
+        return float(dbfs(self.upper))
+
+
 def dbfs(power):
     return 10 * np.log10(np.maximum(power, FLOOR) / FULL_SCALE_POWER)
+
+
+def band_bins(length, sample_rate=SAMPLE_RATE, band=BAND):
+    """Bins of a record of length samples from the first above DC to the band edge."""
+    return int(round(band * length / sample_rate))
+
+
+def checked_record(codes, name="record"):
+    codes = np.asarray(codes, dtype=float)
+    if codes.ndim != 1 or codes.size == 0:
+        raise ValueError(f"the {name} must be a non-empty sequence of codes")
+    if not np.all(np.isfinite(codes)):
+        raise ValueError(f"the {name} holds a code that is not finite")
+    return codes
 
 
 def inband(codes, cycles, sample_rate=SAMPLE_RATE, band=BAND):
@@ -37,19 +75,15 @@ def inband(codes, cycles, sample_rate=SAMPLE_RATE, band=BAND):
     A coherent sine falls in one bin, so the record is left unwindowed, because a window's
     main lobe would cover the few bins of a short record's band. DC is left out.
     """
-    codes = np.asarray(codes, dtype=float)
-    if codes.ndim != 1 or codes.size == 0:
-        raise ValueError("the in-band spectrum needs a non-empty record of codes")
-    if not np.all(np.isfinite(codes)):
-        raise ValueError("the record holds a code that is not finite")
-    band_bins = int(round(band * codes.size / sample_rate))
-    if not 1 <= cycles < band_bins:
+    codes = checked_record(codes)
+    bins = band_bins(codes.size, sample_rate, band)
+    if not 1 <= cycles < bins:
         raise ValueError(f"a sine of {cycles} cycles in {codes.size} samples leaves no bin of noise "
-                         f"in the {band_bins} bins of the band")
+                         f"in the {bins} bins of the band")
 
     # one-sided power per bin
     spectrum = np.fft.rfft(codes - codes.mean()) / codes.size
-    power = 2 * np.abs(spectrum[:band_bins + 1]) ** 2
+    power = 2 * np.abs(spectrum[:bins + 1]) ** 2
     noise = float(np.sum(power[1:]) - power[cycles])
     if noise <= 0:
         raise ValueError("the record holds no noise in band, so its SNDR is unbounded")
@@ -57,37 +91,113 @@ def inband(codes, cycles, sample_rate=SAMPLE_RATE, band=BAND):
                   sndr_db=float(10 * np.log10(power[cycles] / noise)))
 
 
-def excesses(transistor, model, limit=EXCESS_DB):
-    """Bins and the in-band total where the transistors lie more than limit dB above the model."""
-    if transistor.power_dbfs.size != model.power_dbfs.size or transistor.signal_bin != model.signal_bin:
-        raise ValueError("the two records have different bins")
-    named = []
-    for index in range(1, transistor.power_dbfs.size):
-        if index == transistor.signal_bin:
-            continue
-        above = transistor.power_dbfs[index] - model.power_dbfs[index]
-        if above > limit:
-            named.append((f"bin {index}", float(above)))
-    above = transistor.noise_dbfs - model.noise_dbfs
-    if above > limit:
-        named.append(("noise and distortion in band", float(above)))
-    return named
+def taper(length):
+    """Tukey window with a quarter of the record in its two cosine ends."""
+    return tukey(length, TAPER, sym=False)
 
 
-def table(transistor, model, samples, sample_rate=SAMPLE_RATE):
-    """Markdown rows of the two in-band spectra side by side."""
-    lines = ["| Bin | Frequency (kHz) | Transistors (dBFS) | Model (dBFS) | Transistors above model (dB) |",
-             "|---|---:|---:|---:|---:|"]
-    for index in range(1, transistor.power_dbfs.size):
-        name = f"{index} (signal)" if index == transistor.signal_bin else f"{index}"
-        lines.append(f"| {name} | {index * sample_rate / samples / 1e3:.3f} | {transistor.power_dbfs[index]:.2f} "
-                     f"| {model.power_dbfs[index]:.2f} "
-                     f"| {transistor.power_dbfs[index] - model.power_dbfs[index]:+.2f} |")
-    lines.append(f"| Noise and distortion in band | | {transistor.noise_dbfs:.2f} | {model.noise_dbfs:.2f} "
-                 f"| {transistor.noise_dbfs - model.noise_dbfs:+.2f} |")
-    lines.append(f"| SNDR (dB) | | {transistor.sndr_db:.2f} | {model.sndr_db:.2f} "
-                 f"| {transistor.sndr_db - model.sndr_db:+.2f} |")
-    return lines
+def difference_bins(difference, sample_rate=SAMPLE_RATE, band=BAND, tapered=True):
+    """One-sided power, in squared codes, of each in-band bin of a code difference, DC left out.
+
+    The decimation filter is a brick wall on the DFT of the record: it keeps bins 1 to the
+    band edge, whose widths add up to the band, and drops DC (an offset, which SNDR leaves out)
+    and every bin above. The difference of two noise-shaping loops holds some 40 dB more power
+    out of band than in it, and an unwindowed record lets that leak into the few in-band bins,
+    so the record, less its mean, is tapered by a Tukey window and the bins are scaled by the
+    window's power. tapered=False leaves the record unwindowed, for comparison only.
+    """
+    difference = checked_record(difference, "code difference")
+    bins = band_bins(difference.size, sample_rate, band)
+    if bins < 1 or 2 * bins >= difference.size:
+        raise ValueError(f"{difference.size} samples hold no whole bin inside the band")
+    window = taper(difference.size) if tapered else np.ones(difference.size)
+    spectrum = np.fft.rfft((difference - difference.mean()) * window)
+    return 2 * np.abs(spectrum[1:bins + 1]) ** 2 / (difference.size * np.sum(window ** 2))
+
+
+def estimator_form(length, sample_rate=SAMPLE_RATE, band=BAND):
+    """The matrix Q of the in-band power estimate, which is x' Q x for a record x."""
+    window = taper(length)
+    centre = np.eye(length) - 1.0 / length
+    phases = np.exp(-2j * np.pi * np.outer(np.arange(1, band_bins(length, sample_rate, band) + 1),
+                                           np.arange(length)) / length)
+    rows = (phases * window) @ centre
+    return 2 * (rows.conj().T @ rows).real / (length * np.sum(window ** 2))
+
+
+def white_response(length, sample_rate=SAMPLE_RATE, band=BAND):
+    """For white Gaussian noise: the estimate's mean over the band's power, and its degrees of freedom.
+
+    The estimate is a quadratic form x' Q x of the record. For white noise of variance s^2 its
+    mean is s^2 tr(Q) and its variance 2 s^4 tr(Q^2), so it is taken as a scaled chi-square of
+    tr(Q)^2 / tr(Q^2) degrees of freedom (Satterthwaite's equivalent degrees of freedom); the
+    taper makes neighbouring bins share their noise, so this is below two a bin.
+    """
+    if band_bins(length, sample_rate, band) < 1:
+        raise ValueError(f"{length} samples hold no whole bin inside the band")
+    form = estimator_form(length, sample_rate, band)
+    band_power = 2 * band_bins(length, sample_rate, band) / length
+    return float(np.trace(form) / band_power), float(np.trace(form) ** 2 / np.sum(form * form))
+
+
+def tone_response(length, cycles, phase=0.4, sample_rate=SAMPLE_RATE, band=BAND):
+    """The share of a coherent tone's power that the in-band estimate counts, for a phase in rad.
+
+    The taper spreads a tone over its neighbouring bins, and a tone near DC meets its own image,
+    so the share moves with the phase.
+    """
+    angle = 2 * np.pi * cycles * np.arange(length) / length + phase
+    return float(np.sum(difference_bins(np.sqrt(2) * np.sin(angle), sample_rate, band)))
+
+
+def pooled_bound(bin_powers, dof_per_run, confidence=CONFIDENCE):
+    """Pooled in-band power of several runs' difference bins, with its one-sided upper bound.
+
+    bin_powers holds one row of in-band bin powers per run, and each run's summed power is a
+    scaled chi-square of dof_per_run degrees of freedom (white_response). For runs of one
+    in-band density the mean of the runs' powers is then a scaled chi-square of
+    runs x dof_per_run degrees of freedom, and the true power lies below
+    estimate x dof / chi2.ppf(1 - confidence, dof) with the given confidence.
+    """
+    rows = [np.asarray(row, dtype=float) for row in bin_powers]
+    if not rows:
+        raise ValueError("no run to pool")
+    if any(row.ndim != 1 or row.size == 0 for row in rows) or len({row.size for row in rows}) != 1:
+        raise ValueError("every run must give the same non-zero number of in-band bins")
+    powers = np.stack(rows)
+    if not np.all(np.isfinite(powers)) or np.any(powers < 0):
+        raise ValueError("a bin power is negative or not finite")
+    if not 0 < confidence < 1:
+        raise ValueError(f"confidence {confidence} must lie between 0 and 1")
+    if not (np.isfinite(dof_per_run) and dof_per_run > 0):
+        raise ValueError(f"degrees of freedom {dof_per_run} must be positive")
+    runs, bins = powers.shape
+    dof = runs * dof_per_run
+    power = float(np.sum(powers) / runs)
+    upper = power * dof / float(chi2.ppf(1 - confidence, dof))
+    return Pooled(runs=runs, bins=bins, degrees_of_freedom=dof, power=power, upper=upper,
+                  confidence=confidence)
+
+
+def long_record_power(codes, sample_rate=SAMPLE_RATE, band=BAND):
+    """In-band power, squared codes, of a long record with no signal, as the SNDR measure takes noise.
+
+    The record is windowed by the 7-term Blackman-Harris window, and the bins of DC's lobe are
+    counted at the mean of the other in-band bins.
+    """
+    codes = checked_record(codes)
+    bins = band_bins(codes.size, sample_rate, band)
+    if bins < 8 * LOBE_BINS:
+        raise ValueError(f"{codes.size} samples give only {bins} bins in band, {8 * LOBE_BINS} are needed")
+    blackman_harris = window(codes.size)
+    spectrum = np.fft.rfft((codes - codes.mean()) * blackman_harris)
+    power = 2 * np.abs(spectrum) ** 2 / (codes.size * np.sum(blackman_harris ** 2))
+    return float(np.mean(power[LOBE_BINS + 1:bins + 1]) * bins)
+
+
+def noise_for_sndr(sndr_db, level_dbfs=-1.0):
+    """In-band noise, dBFS, that holds a sine at level_dbfs to sndr_db."""
+    return level_dbfs - sndr_db
 
 
 def read_record(path, samples, warm_up):
