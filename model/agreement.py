@@ -3,6 +3,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+from scipy.linalg import toeplitz
 from scipy.signal.windows import tukey
 from scipy.stats import chi2
 
@@ -110,19 +111,19 @@ def difference_bins(difference, sample_rate=SAMPLE_RATE, band=BAND, tapered=True
     bins = band_bins(difference.size, sample_rate, band)
     if bins < 1 or 2 * bins >= difference.size:
         raise ValueError(f"{difference.size} samples hold no whole bin inside the band")
-    window = taper(difference.size) if tapered else np.ones(difference.size)
-    spectrum = np.fft.rfft((difference - difference.mean()) * window)
-    return 2 * np.abs(spectrum[1:bins + 1]) ** 2 / (difference.size * np.sum(window ** 2))
+    weights = taper(difference.size) if tapered else np.ones(difference.size)
+    spectrum = np.fft.rfft((difference - difference.mean()) * weights)
+    return 2 * np.abs(spectrum[1:bins + 1]) ** 2 / (difference.size * np.sum(weights ** 2))
 
 
 def estimator_form(length, sample_rate=SAMPLE_RATE, band=BAND):
     """The matrix Q of the in-band power estimate, which is x' Q x for a record x."""
-    window = taper(length)
+    weights = taper(length)
     centre = np.eye(length) - 1.0 / length
     phases = np.exp(-2j * np.pi * np.outer(np.arange(1, band_bins(length, sample_rate, band) + 1),
                                            np.arange(length)) / length)
-    rows = (phases * window) @ centre
-    return 2 * (rows.conj().T @ rows).real / (length * np.sum(window ** 2))
+    rows = (phases * weights) @ centre
+    return 2 * (rows.conj().T @ rows).real / (length * np.sum(weights ** 2))
 
 
 def white_response(length, sample_rate=SAMPLE_RATE, band=BAND):
@@ -138,6 +139,19 @@ def white_response(length, sample_rate=SAMPLE_RATE, band=BAND):
     form = estimator_form(length, sample_rate, band)
     band_power = 2 * band_bins(length, sample_rate, band) / length
     return float(np.trace(form) / band_power), float(np.trace(form) ** 2 / np.sum(form * form))
+
+
+def shaped_dof(long_record, length, sample_rate=SAMPLE_RATE, band=BAND):
+    """Equivalent degrees of freedom of the estimate on records of length samples of a noise
+    shaped like long_record, from that record's autocovariance: tr(Q S)^2 / tr((Q S)^2)."""
+    record = checked_record(long_record, "long record")
+    if record.size < 16 * length:
+        raise ValueError(f"a long record of {record.size} samples is too short for records of {length}")
+    record = record - record.mean()
+    spectrum = np.fft.rfft(record, 2 * record.size)
+    covariance = np.fft.irfft(np.abs(spectrum) ** 2)[:length] / record.size
+    product = estimator_form(length, sample_rate, band) @ toeplitz(covariance)
+    return float(np.trace(product) ** 2 / np.sum(product * product.T))
 
 
 def tone_response(length, cycles, phase=0.4, sample_rate=SAMPLE_RATE, band=BAND):

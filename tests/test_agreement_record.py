@@ -1,5 +1,4 @@
 """Agreement record tests."""
-import shutil
 import sys
 from pathlib import Path
 
@@ -8,7 +7,8 @@ import pytest
 from scipy.stats import chi2
 
 from model.agreement import (FULL_SCALE_POWER, band_bins, dbfs, difference_bins, inband, long_record_power,
-                             noise_for_sndr, pooled_bound, read_record, tone_response, white_response)
+                             noise_for_sndr, pooled_bound, read_record, shaped_dof, tone_response,
+                             white_response)
 from model.extract import ExtractionError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -83,6 +83,11 @@ def test_filter_edge_and_taper():
     # white noise: near the band's power, with fewer than two degrees of freedom a bin
     mean, dof = white_response(SAMPLES)
     assert 0.97 < mean < 1.0 and 6.5 < dof < 8.0
+    # a long white record gives the same degrees of freedom as the white form
+    white = np.random.default_rng(7).standard_normal(65536)
+    assert shaped_dof(white, SAMPLES) == pytest.approx(dof, rel=0.03)
+    with pytest.raises(ValueError, match="too short"):
+        shaped_dof(white[:1024], SAMPLES)
     with pytest.raises(ValueError, match="no whole bin"):
         white_response(16)
     with pytest.raises(ValueError, match="no whole bin"):
@@ -232,6 +237,8 @@ def test_bad_run_folders_fail_and_write_nothing(tmp_path):
     mixed = make_run(tmp_path / "mixed", {**RUN_DATA, "corner": "ss_cold", "sine_bin": 3}, corner="ss_cold")
     assert "different corners" in pool(good, mixed)
     assert "same sine" in pool(good, make_run(tmp_path / "again"))
+    drawn = make_run(tmp_path / "drawn", {**RUN_DATA, "mismatch": True, "sine_bin": 3})
+    assert "different device draws" in pool(good, drawn)
     wrong_sine = make_run(tmp_path / "wrong", {**RUN_DATA, "phase_degrees": 0.0},
                           codes=waveform(8, 2, 90.0))
     assert "off a sine in bin 2 at 0 degrees" in pool(good, wrong_sine)
