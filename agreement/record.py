@@ -21,7 +21,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model.agreement import (TAPER, band_bins, dbfs, difference_bins, inband,  # noqa: E402
-                             long_record_power, noise_for_sndr, pooled_bound, read_record, shaped_dof,
+                             long_record_power, noise_for_sndr, pooled_bound, read_record, remove_tone, shaped_dof,
                              tone_response, white_response)
 from model.extract import (ExtractionError, block_figures, block_parameters, flattened,  # noqa: E402
                            parameter_figures, setting, simulate)
@@ -190,12 +190,22 @@ def write_run(path, data):
 
 @dataclass(frozen=True)
 class RunFigures:
-    """One run's own figures: transistors against the model on the same sampled inputs."""
+    """One run's own figures: transistors against the model on the same sampled inputs.
+
+    The residual is the difference less its coherent tone at the sine's bin, which a gain or a
+    delay between the two converters puts there and which SNDR does not count; its in-band power
+    is scaled by the estimate's mean on white noise, so that the removed bin counts at the mean
+    density of the others, as the SNDR measure counts the bins that it leaves out.
+    """
     samples: int
     differing: int
     difference_rms: float
     difference_mean: float
     bin_powers: np.ndarray
+    gain_ratio: float
+    phase_degrees: float
+    residual_power: float
+    residual_dof: float
     sndr_transistors_db: float
     sndr_model_db: float
 
@@ -204,6 +214,12 @@ class RunFigures:
         if self.bin_powers.size == 0:
             raise ValueError(f"{self.samples} samples hold no whole bin inside the band")
         return float(dbfs(np.sum(self.bin_powers)))
+
+    @property
+    def residual_dbfs(self):
+        if not np.isfinite(self.residual_power):
+            raise ValueError(f"{self.samples} samples hold no whole bin inside the band")
+        return float(dbfs(self.residual_power))
 
 
 def run_figures(codes, model_codes, samples, sine_bin):
@@ -221,13 +237,22 @@ def run_figures(codes, model_codes, samples, sine_bin):
     difference = measured - modelled
     bin_powers = difference_bins(difference) if band_bins(samples) >= 1 else np.array([])
     sndr = [float("nan"), float("nan")]
+    gain = phase = residual_power = residual_dof = float("nan")
     if samples % PERIOD_SAMPLES == 0:
         cycles = sine_bin * samples // PERIOD_SAMPLES
         sndr = [inband(measured, cycles).sndr_db, inband(modelled, cycles).sndr_db]
+        transistor = np.fft.rfft(measured)[cycles]
+        model = np.fft.rfft(modelled)[cycles]
+        gain = float(abs(transistor) / abs(model))
+        phase = float(np.degrees(np.angle(transistor / model)))
+        residual, _ = remove_tone(difference, cycles)
+        white_mean, residual_dof = white_response(samples, cycles)
+        residual_power = float(np.sum(difference_bins(residual))) / white_mean
     return RunFigures(samples=samples, differing=int(np.count_nonzero(difference)),
                       difference_rms=float(np.sqrt(np.mean(difference ** 2))),
                       difference_mean=float(np.mean(difference)),
-                      bin_powers=bin_powers,
+                      bin_powers=bin_powers, gain_ratio=gain, phase_degrees=phase,
+                      residual_power=residual_power, residual_dof=residual_dof,
                       sndr_transistors_db=sndr[0], sndr_model_db=sndr[1])
 
 
@@ -452,17 +477,23 @@ def minutes(seconds):
 
 def run_rows(runs):
     lines = ["| Run folder | Sine | Codes differing | Difference rms (LSB) | Difference mean (LSB) "
-             "| In-band difference (dBFS) | SNDR, transistors (dB) | SNDR, model (dB) | CPU minutes, sine + blocks |",
-             "|---|---|---:|---:|---:|---:|---:|---:|---:|"]
+             "| In-band difference (dBFS) | Gain, transistors over model | Delay, transistors behind model (ns) "
+             "| In-band residual (dBFS) | SNDR, transistors (dB) | SNDR, model (dB) | CPU minutes, sine + blocks |",
+             "|---|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|"]
     for run in runs:
         figures = run.figures
         inband_text = f"{figures.inband_dbfs:.2f}" if figures.bin_powers.size else "not measured"
         sndr = [f"{value:.2f}" if np.isfinite(value) else "not measured"
                 for value in (figures.sndr_transistors_db, figures.sndr_model_db)]
+        frequency = run.data["sine_bin"] / (PERIOD_SAMPLES * FRAME)
+        linear = (["not measured"] * 3 if not np.isfinite(figures.gain_ratio) else
+                  [f"{figures.gain_ratio:.5f}", f"{-figures.phase_degrees / 360 / frequency * 1e9:.2f}",
+                   f"{figures.residual_dbfs:.2f}"])
         lines.append(f"| {relative(run.out)} | bin {run.data['sine_bin']} "
                      f"({run.data['sine_bin'] * 7.8125:g} kHz), {run.data['phase_degrees']:g} degrees "
                      f"| {figures.differing} of {figures.samples} | {figures.difference_rms:.3f} "
-                     f"| {figures.difference_mean:+.3f} | {inband_text} | {sndr[0]} | {sndr[1]} "
+                     f"| {figures.difference_mean:+.3f} | {inband_text} | {linear[0]} | {linear[1]} | {linear[2]} "
+                     f"| {sndr[0]} | {sndr[1]} "
                      f"| {minutes(run.data['sine_cpu_s'])} + {minutes(run.data['blocks_cpu_s'])} |")
     return lines
 
@@ -472,6 +503,8 @@ def record_text(runs, samples, record_path, pooled=None, dof_per_run=None, white
     """The record's Markdown."""
     first = runs[0].data
     short = pooled is None
+    if not short:
+        pooled, residual = pooled
     commands = [command_line(samples, run.data["sine_bin"], run.data["phase_degrees"], relative(run.out))
                 for run in runs]
     pool_command = (f"python3 agreement/record.py pool --samples {samples} --record {relative(record_path)} "
@@ -551,22 +584,43 @@ def record_text(runs, samples, record_path, pooled=None, dof_per_run=None, white
                  "freedom, and so a wider true interval than this.", ""]
         model_on, model_off = noise_levels
         cap = noise_for_sndr(SNDR_LIMIT_DB, LEVEL_DBFS)
+        gains = [run.figures.gain_ratio for run in runs]
+        delays = [-run.figures.phase_degrees / 360 / (run.data["sine_bin"] / (PERIOD_SAMPLES * FRAME)) * 1e9
+                  for run in runs]
+        body += ["The transistors and the model differ also by a gain and a delay: at the sine's bin the "
+                 f"transistors' codes stand {1e2 * (min(gains) - 1):.3f}% to {1e2 * (max(gains) - 1):.3f}% "
+                 f"above the model's and {min(delays):.1f} to {max(delays):.1f} ns behind them (table of runs). "
+                 "That puts a tone at the sine's bin into the difference, which is not noise and which SNDR "
+                 "does not count, so the record gives the residual too: each run's difference less its "
+                 "coherent tone at the sine's bin (that DFT bin set to zero before the taper), scaled by the "
+                 "estimate's mean on white noise with the same bin removed, so that the removed bin counts "
+                 "at the mean density of the others. Its degrees of freedom come from the same quadratic "
+                 "form with that bin projected out, and the pool of runs of unequal degrees of freedom "
+                 "takes runs squared over the sum of their inverses.", ""]
         body += ["## Result", "",
-                 "| Figure | In-band power (dBFS) |", "|---|---:|",
+                 "| Figure | In-band power (dBFS) | 90% upper bound (dBFS) | Degrees of freedom |",
+                 "|---|---:|---:|---:|",
                  f"| Code difference, transistors less model, pooled over {pooled.runs} runs "
-                 f"({pooled.runs * samples} samples) | {pooled.power_dbfs:.2f} |",
-                 f"| Its {pooled.confidence:.0%} upper bound ({pooled.degrees_of_freedom:.1f} degrees of freedom) "
-                 f"| {pooled.upper_dbfs:.2f} |",
+                 f"({pooled.runs * samples} samples) | {pooled.power_dbfs:.2f} | {pooled.upper_dbfs:.2f} "
+                 f"| {pooled.degrees_of_freedom:.1f} |",
+                 f"| Residual: the difference less its tone at the sine's bin, pooled the same way "
+                 f"| {residual.power_dbfs:.2f} | {residual.upper_dbfs:.2f} | {residual.degrees_of_freedom:.1f} |",
                  f"| Noise that holds a {LEVEL_DBFS:g} dBFS sine to the sndr row's {SNDR_LIMIT_DB:.0f} dB "
-                 f"| {cap:.2f} |",
+                 f"| {cap:.2f} | | |",
                  f"| Model's own noise, noise on (sndr row's measure, these parameters with the comparator "
-                 f"noise estimate of doc/records/parameters_tt.toml) | {model_on:.2f} |",
-                 f"| Model's own noise, noise off (quantization alone) | {model_off:.2f} |", "",
-                 f"The bound lies {abs(cap - pooled.upper_dbfs):.1f} dB "
-                 f"{'below' if pooled.upper_dbfs < cap else 'above'} the noise that would hold the SNDR to "
-                 f"{SNDR_LIMIT_DB:.0f} dB, and {abs(model_on - pooled.upper_dbfs):.1f} dB "
-                 f"{'below' if pooled.upper_dbfs < model_on else 'above'} the model's own noise with its noise "
-                 "on.", ""]
+                 f"noise estimate of doc/records/parameters_tt.toml) | {model_on:.2f} | | |",
+                 f"| Model's own noise, noise off (quantization alone) | {model_off:.2f} | | |", "",
+                 "The first row's bound takes its power for noise; most of that power is the deterministic "
+                 "tone of the gain and delay, so its bound is not an interval of noise. ",
+                 ""]
+        body[-2] += (f"The residual's bound lies {abs(cap - residual.upper_dbfs):.1f} dB "
+                     f"{'below' if residual.upper_dbfs < cap else 'above'} the noise that would hold the SNDR to "
+                     f"{SNDR_LIMIT_DB:.0f} dB, and {abs(model_on - residual.upper_dbfs):.1f} dB "
+                     f"{'below' if residual.upper_dbfs < model_on else 'above'} the model's own noise with its "
+                     "noise on. The whole difference, tone included, lies "
+                     f"{abs(cap - pooled.power_dbfs):.1f} dB {'below' if pooled.power_dbfs < cap else 'above'} "
+                     f"the noise that would hold the SNDR to {SNDR_LIMIT_DB:.0f} dB, and its bound "
+                     f"{abs(cap - pooled.upper_dbfs):.1f} dB {'below' if pooled.upper_dbfs < cap else 'above'} it.")
     body += ["## Runs", "",
              "Each run's own figures over its record. The SNDR is that of the record's four in-band bins, "
              "three of which hold the noise and the sine's harmonics, so it spreads widely from run to run; "
@@ -602,17 +656,20 @@ def pool_main(options):
     if short:
         text = record_text(runs, samples, path)
     else:
-        pooled = pooled_bound([run.figures.bin_powers for run in runs], white_response(samples)[1])
         white_mean, dof_per_run = white_response(samples)
+        pooled = pooled_bound([np.sum(run.figures.bin_powers) for run in runs], [dof_per_run] * len(runs))
+        residual = pooled_bound([run.figures.residual_power for run in runs],
+                                [run.figures.residual_dof for run in runs])
         from model.parameters import read_parameters
 
         estimate, _ = read_parameters(NOISE_PARAMETERS)
         noisy = runs[0].parameters.replace(comparator_noise=estimate.comparator_noise)
-        text = record_text(runs, samples, path, pooled, dof_per_run, white_mean, model_noise(noisy),
+        text = record_text(runs, samples, path, (pooled, residual), dof_per_run, white_mean, model_noise(noisy),
                            filter_check(runs[0].parameters),
                            tone_edges(samples))
-        say(f"pooled in-band difference {pooled.power_dbfs:.2f} dBFS, {pooled.confidence:.0%} upper bound "
-            f"{pooled.upper_dbfs:.2f} dBFS over {pooled.degrees_of_freedom:.1f} degrees of freedom")
+        for name, figure in (("in-band difference", pooled), ("residual", residual)):
+            say(f"pooled {name} {figure.power_dbfs:.2f} dBFS, {figure.confidence:.0%} upper bound "
+                f"{figure.upper_dbfs:.2f} dBFS over {figure.degrees_of_freedom:.1f} degrees of freedom")
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
     say(f"wrote {relative(path)}")

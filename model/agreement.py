@@ -37,7 +37,6 @@ class Inband:
 class Pooled:
     """In-band power of the code difference pooled over runs, with its upper bound."""
     runs: int
-    bins: int
     degrees_of_freedom: float
     power: float
     upper: float
@@ -116,17 +115,40 @@ def difference_bins(difference, sample_rate=SAMPLE_RATE, band=BAND, tapered=True
     return 2 * np.abs(spectrum[1:bins + 1]) ** 2 / (difference.size * np.sum(weights ** 2))
 
 
-def estimator_form(length, sample_rate=SAMPLE_RATE, band=BAND):
-    """The matrix Q of the in-band power estimate, which is x' Q x for a record x."""
-    weights = taper(length)
+def projection(length, removed=None):
+    """The projection that takes out a record's mean and, for a bin removed, its coherent tone there."""
     centre = np.eye(length) - 1.0 / length
+    if removed is not None:
+        if not 0 < removed < length / 2:
+            raise ValueError(f"bin {removed} cannot be removed from a record of {length}")
+        angle = 2 * np.pi * removed * np.arange(length) / length
+        for wave in (np.cos(angle), np.sin(angle)):
+            centre -= 2.0 / length * np.outer(wave, wave)
+    return centre
+
+
+def remove_tone(difference, cycles):
+    """A record less its coherent tone at cycles (its DFT bin set to zero), and that tone's phasor."""
+    difference = checked_record(difference, "code difference")
+    spectrum = np.fft.rfft(difference)
+    phasor = 2 * spectrum[cycles] / difference.size
+    spectrum[cycles] = 0
+    return np.fft.irfft(spectrum, difference.size), complex(phasor)
+
+
+def estimator_form(length, removed=None, sample_rate=SAMPLE_RATE, band=BAND):
+    """The matrix Q of the in-band power estimate, which is x' Q x for a record x.
+
+    With removed set, the record's coherent tone at that bin is taken out first (remove_tone).
+    """
+    weights = taper(length)
     phases = np.exp(-2j * np.pi * np.outer(np.arange(1, band_bins(length, sample_rate, band) + 1),
                                            np.arange(length)) / length)
-    rows = (phases * weights) @ centre
+    rows = (phases * weights) @ projection(length, removed)
     return 2 * (rows.conj().T @ rows).real / (length * np.sum(weights ** 2))
 
 
-def white_response(length, sample_rate=SAMPLE_RATE, band=BAND):
+def white_response(length, removed=None, sample_rate=SAMPLE_RATE, band=BAND):
     """For white Gaussian noise: the estimate's mean over the band's power, and its degrees of freedom.
 
     The estimate is a quadratic form x' Q x of the record. For white noise of variance s^2 its
@@ -136,12 +158,12 @@ def white_response(length, sample_rate=SAMPLE_RATE, band=BAND):
     """
     if band_bins(length, sample_rate, band) < 1:
         raise ValueError(f"{length} samples hold no whole bin inside the band")
-    form = estimator_form(length, sample_rate, band)
+    form = estimator_form(length, removed, sample_rate, band)
     band_power = 2 * band_bins(length, sample_rate, band) / length
     return float(np.trace(form) / band_power), float(np.trace(form) ** 2 / np.sum(form * form))
 
 
-def shaped_dof(long_record, length, sample_rate=SAMPLE_RATE, band=BAND):
+def shaped_dof(long_record, length, removed=None, sample_rate=SAMPLE_RATE, band=BAND):
     """Equivalent degrees of freedom of the estimate on records of length samples of a noise
     shaped like long_record, from that record's autocovariance: tr(Q S)^2 / tr((Q S)^2)."""
     record = checked_record(long_record, "long record")
@@ -150,7 +172,7 @@ def shaped_dof(long_record, length, sample_rate=SAMPLE_RATE, band=BAND):
     record = record - record.mean()
     spectrum = np.fft.rfft(record, 2 * record.size)
     covariance = np.fft.irfft(np.abs(spectrum) ** 2)[:length] / record.size
-    product = estimator_form(length, sample_rate, band) @ toeplitz(covariance)
+    product = estimator_form(length, removed, sample_rate, band) @ toeplitz(covariance)
     return float(np.trace(product) ** 2 / np.sum(product * product.T))
 
 
@@ -164,32 +186,31 @@ def tone_response(length, cycles, phase=0.4, sample_rate=SAMPLE_RATE, band=BAND)
     return float(np.sum(difference_bins(np.sqrt(2) * np.sin(angle), sample_rate, band)))
 
 
-def pooled_bound(bin_powers, dof_per_run, confidence=CONFIDENCE):
-    """Pooled in-band power of several runs' difference bins, with its one-sided upper bound.
+def pooled_bound(run_powers, run_dofs, confidence=CONFIDENCE):
+    """Mean of several runs' in-band powers, with its one-sided upper bound.
 
-    bin_powers holds one row of in-band bin powers per run, and each run's summed power is a
-    scaled chi-square of dof_per_run degrees of freedom (white_response). For runs of one
-    in-band density the mean of the runs' powers is then a scaled chi-square of
-    runs x dof_per_run degrees of freedom, and the true power lies below
-    estimate x dof / chi2.ppf(1 - confidence, dof) with the given confidence.
+    Each run's power is a scaled chi-square of its own degrees of freedom about the true power
+    (white_response), so their mean has the variance 2 P^2 sum(1 / dof) / runs^2 and is taken
+    as a scaled chi-square of runs^2 / sum(1 / dof) degrees of freedom; the true power lies below
+    mean x dof / chi2.ppf(1 - confidence, dof) with the given confidence.
     """
-    rows = [np.asarray(row, dtype=float) for row in bin_powers]
-    if not rows:
+    powers = np.asarray(run_powers, dtype=float)
+    dofs = np.asarray(run_dofs, dtype=float)
+    if powers.ndim != 1 or powers.size == 0:
         raise ValueError("no run to pool")
-    if any(row.ndim != 1 or row.size == 0 for row in rows) or len({row.size for row in rows}) != 1:
-        raise ValueError("every run must give the same non-zero number of in-band bins")
-    powers = np.stack(rows)
+    if dofs.shape != powers.shape:
+        raise ValueError("every run needs one power and its degrees of freedom")
     if not np.all(np.isfinite(powers)) or np.any(powers < 0):
-        raise ValueError("a bin power is negative or not finite")
+        raise ValueError("a run's power is negative or not finite")
+    if not np.all(np.isfinite(dofs)) or np.any(dofs <= 0):
+        raise ValueError("every run's degrees of freedom must be positive")
     if not 0 < confidence < 1:
         raise ValueError(f"confidence {confidence} must lie between 0 and 1")
-    if not (np.isfinite(dof_per_run) and dof_per_run > 0):
-        raise ValueError(f"degrees of freedom {dof_per_run} must be positive")
-    runs, bins = powers.shape
-    dof = runs * dof_per_run
-    power = float(np.sum(powers) / runs)
+    runs = powers.size
+    dof = float(runs ** 2 / np.sum(1 / dofs))
+    power = float(np.mean(powers))
     upper = power * dof / float(chi2.ppf(1 - confidence, dof))
-    return Pooled(runs=runs, bins=bins, degrees_of_freedom=dof, power=power, upper=upper,
+    return Pooled(runs=runs, degrees_of_freedom=dof, power=power, upper=upper,
                   confidence=confidence)
 
 

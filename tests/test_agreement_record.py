@@ -7,7 +7,7 @@ import pytest
 from scipy.stats import chi2
 
 from model.agreement import (FULL_SCALE_POWER, band_bins, dbfs, difference_bins, inband, long_record_power,
-                             noise_for_sndr, pooled_bound, read_record, shaped_dof, tone_response,
+                             noise_for_sndr, pooled_bound, read_record, remove_tone, shaped_dof, tone_response,
                              white_response)
 from model.extract import ExtractionError
 
@@ -106,7 +106,7 @@ def test_bound_has_its_nominal_coverage_on_white_noise():
     estimates = []
     for _ in range(trials):
         records = 0.5 * generator.standard_normal((4, SAMPLES))
-        pooled = pooled_bound([difference_bins(row) for row in records], dof)
+        pooled = pooled_bound([np.sum(difference_bins(row)) for row in records], [dof] * 4)
         covered += pooled.upper >= true_power
         estimates.append(pooled.power)
     assert pooled.degrees_of_freedom == pytest.approx(4 * dof)
@@ -118,13 +118,32 @@ def test_bound_has_its_nominal_coverage_on_white_noise():
 
 def test_bound_rejects_bad_input():
     with pytest.raises(ValueError, match="no run"):
-        pooled_bound([], 7.0)
-    with pytest.raises(ValueError, match="same non-zero number"):
-        pooled_bound([np.ones(4), np.ones(3)], 7.0)
+        pooled_bound([], [])
+    with pytest.raises(ValueError, match="one power and its degrees"):
+        pooled_bound([1.0, 1.0], [7.0])
     with pytest.raises(ValueError, match="negative or not finite"):
-        pooled_bound([np.array([1.0, np.nan, 1.0, 1.0])], 7.0)
+        pooled_bound([1.0, np.nan], [7.0, 7.0])
     with pytest.raises(ValueError, match="degrees of freedom"):
-        pooled_bound([np.ones(4)], 0.0)
+        pooled_bound([1.0], [0.0])
+    # runs of unequal degrees of freedom pool to runs squared over the sum of their inverses
+    assert pooled_bound([1.0, 1.0], [4.0, 12.0]).degrees_of_freedom == pytest.approx(4 / (1 / 4 + 1 / 12))
+
+
+def test_tone_at_the_sine_bin_is_removed_and_the_residual_kept():
+    # a gain error's tone at bin 2 over white noise: the residual estimate recovers the noise alone
+    generator = np.random.default_rng(13)
+    mean, dof = white_response(SAMPLES, 2)
+    assert 0.7 < mean < 0.8 and 4.5 < dof < 6.5
+    true_power = 0.3 ** 2 * 2 * band_bins(SAMPLES) / SAMPLES
+    estimates = []
+    for _ in range(400):
+        noise = 0.3 * generator.standard_normal(SAMPLES)
+        residual, phasor = remove_tone(noise + 0.2 * np.sin(2 * PHASE + 0.7), 2)
+        estimates.append(np.sum(difference_bins(residual)) / mean)
+    assert abs(phasor) == pytest.approx(0.2, abs=0.06)
+    assert np.mean(estimates) / true_power == pytest.approx(1.0, abs=0.05)
+    tone_only, phasor = remove_tone(0.2 * np.sin(2 * PHASE + 0.7), 2)
+    assert abs(phasor) == pytest.approx(0.2, rel=1e-9) and np.max(np.abs(tone_only)) < 1e-12
 
 
 def test_noise_cap_and_long_record_power():
@@ -277,8 +296,8 @@ def test_full_pool_writes_the_record(tmp_path):
     target = tmp_path / "agreement.md"
     record.pool_main(record_options(256, target, folders))
     text = target.read_text()
-    assert "| Its 90% upper bound (28.8 degrees of freedom) |" in text
-    assert "| Noise that holds a -1 dBFS sine to the sndr row's 62 dB | -63.00 |" in text
+    assert "| 28.8 |" in text and "| Residual: the difference less its tone" in text
+    assert "| Noise that holds a -1 dBFS sine to the sndr row's 62 dB | -63.00 | | |" in text
     assert "## Runs" in text and text.count("| bin ") == 4
     with pytest.raises(ExtractionError, match="a run of 256 samples, 512 expected"):
         record.pool_main(record_options(512, tmp_path / "other.md", folders))
