@@ -145,8 +145,8 @@ The first release, with the core drawn and every row met, was reviewed against t
    * - V4
      - The agreement row compares 5 averages of 8 samples, half a cycle of 25 kHz. A difference of 0.15 LSB rms that fell in band would cap SNDR near 55 to 60 dB, so the model was checked only above its own floor.
      - medium
-     - ``make agreement-record`` runs the whole converter at tt on the extracted core with a coherent 7.8125 kHz sine over 256 samples at -1 dBFS, with ns_sine's own tolerance and step, and the model with its noise off on the same sampled inputs, and prints both in-band spectra side by side.
-     - the long agreement record. Result: not made yet. A 16-sample run checked the tooling, and the one full run was made on the redrawn core that was not kept and was stopped before its end, so the record stands in signoff/pending.
+     - ``make agreement-record`` runs the whole converter at tt on the extracted core against the model with its noise off on the same sampled inputs. Side-by-side spectra of one 256-sample record would hold only four in-band bins, three of them the sine's harmonics, so the record instead pools four runs of 256 samples, with coherent -1 dBFS sines in bins 1 to 3 at different phases, and measures the in-band power of the code difference after a decimation filter, with a 90% upper bound from a chi-square of the estimate's equivalent degrees of freedom.
+     - the agreement record (Agreement of the whole converter with the model in the records folder, four runs of 90 CPU-minutes each on commit fd1e156's converter). Result: the difference less the tone at the sine's bin is -81.55 dBFS in band, with a 90% bound of -79.64 dBFS, 16.6 dB below the -63 dBFS that would hold SNDR to 62 dB and 6.1 dB below the model's own noise. The tone itself is a gain 0.056 to 0.070% higher and a delay of 2.6 to 3.0 ns in the transistors, which SNDR does not count and which stands in signoff/pending until the model explains it. The whole difference with its tone is -64.04 dBFS.
    * - V5
      - The flow's worst setup slack of 0 ns said nothing, because it is two clock-gating latches borrowing time.
      - low

@@ -49,6 +49,7 @@ Minimum, typical and maximum are taken over tt, ss_cold (ss, 1.71 V, -40 C, resi
 | Noise-shaping DC error at -1 dBFS, 8-sample average | 0.107 | 0.107 | 0.107 | at most 0.5 | LSB | CI, extracted core |
 | Noise-shaping sine error, 8-sample averages, rms | | 0.134 | | at most 0.5 | LSB | CI, extracted core |
 | Model against transistors, 8-sample averages, rms | | 0.148 | | at most 0.3 | LSB | CI, extracted core and model |
+| Model against transistors, in-band code difference without the sine's tone, 4 runs of 256 samples at tt | | -81.6 | -79.6 (90% upper bound) | | dBFS | extracted core and model, agreement record on the converter of fd1e156 (doc/records/agreement.md) |
 | Analog power at 2 MS/s | | 13.8 | | at most 30 (stretch 15) | uW | CI, extracted core |
 | Comparator offset at the top plates, 5 samples a corner | -52.1 | -0.04 | +15.7 | | mV | CI, extracted core |
 | Comparator noise per decision at the main input, estimate | 5.93 | 7.68 | 9.10 | | mV rms | extracted core, .noise at the mid-integration bias, d8c13f8 (tt: model bench by signoff sim, ss_cold: scurve bench, ff_hot: the same function run directly) |
