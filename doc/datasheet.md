@@ -8,7 +8,7 @@ Every figure below names its source and its run.
 
 | Label | Run |
 |---|---|
-| CI | `signoff run signoff/colshape.toml` and `signoff run signoff/nscore.toml` in the CI run of commit 51ce442 on a clean clone. Rows that this run did not change keep the figures of the earlier run of commit f4ea386 where the table says so. nscore is simulated from its extracted layout (Magic, capacitance only), the sampler, the CDAC and the SR latch from their schematics, the CDAC with its estimated plate parasitics |
+| CI | `signoff run signoff/colshape.toml` and `signoff run signoff/nscore.toml` in the CI run of commit 4f1561a on a clean clone. nscore is simulated from its extracted layout (Magic, capacitance only), the sampler, the CDAC and the SR latch from their schematics, the CDAC with its estimated plate parasitics |
 | Model | The Python model in model/, with its parameters from the model bench of the same CI run at each corner and mismatch sample |
 | Records | `make records`, the model with the parameters of the model bench at tt (nominal devices) and at the sample with the lowest SNDR, in doc/records |
 
@@ -46,7 +46,7 @@ Minimum, typical and maximum are taken over tt, ss_cold (ss, 1.71 V, -40 C, resi
 | LSB array weight against binary | 0.064 | 0.125 | 0.198 | -1 to 1 | % | CI, schematic |
 | Test-mode error after the mean offset, nominal devices | 0 | 0 | 0 | at most 1 | LSB | CI, extracted core |
 | Test-mode offset, nominal devices | 0 | 0 | 0 | reported | LSB | CI, extracted core |
-| Noise-shaping DC error at -1 dBFS, 8-sample average | 0.107 | 0.107 | 0.107 | at most 0.5 | LSB | CI, extracted core |
+| Noise-shaping DC error at -1 dBFS, 8-sample average | 0.107 | 0.107 | 0.170 | at most 0.5 | LSB | CI, extracted core |
 | Noise-shaping sine error, 8-sample averages, rms | | 0.134 | | at most 0.5 | LSB | CI, extracted core |
 | Model against transistors, 8-sample averages, rms | | 0.148 | | at most 0.3 | LSB | CI, extracted core and model |
 | Model against transistors, in-band code difference without the sine's tone, 4 runs of 256 samples at tt | | -81.6 | -79.6 (90% upper bound) | | dBFS | extracted core and model, agreement record on the converter of fd1e156 (doc/records/agreement.md) |
