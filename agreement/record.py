@@ -256,6 +256,12 @@ def run_figures(codes, model_codes, samples, sine_bin):
                       sndr_transistors_db=sndr[0], sndr_model_db=sndr[1])
 
 
+def delay_ns(run):
+    """The transistors' delay behind the model, from the phase at the sine's bin."""
+    frequency = run.data["sine_bin"] / (PERIOD_SAMPLES * FRAME)
+    return -run.figures.phase_degrees / 360 / frequency * 1e9
+
+
 def model_codes(loop, cdac, temperature, inputs):
     """The model with its noise off, from reset, on the inputs that the transistors sampled."""
     from model.loop import run
@@ -437,12 +443,7 @@ def model_noise(parameters):
     """The model's own in-band noise, dBFS, with the sndr row's sine and measure, noise on and off."""
     from model.converter import sine_run
 
-    full_scale = (256 / 2) ** 2 / 2
-    levels = []
-    for noise in (True, False):
-        spectrum = sine_run(parameters, LEVEL_DBFS, noise=noise)[1]
-        levels.append(float(10 * np.log10(spectrum.noise_power / full_scale)))
-    return levels
+    return [float(dbfs(sine_run(parameters, LEVEL_DBFS, noise=noise)[1].noise_power)) for noise in (True, False)]
 
 
 def filter_check(parameters):
@@ -485,9 +486,8 @@ def run_rows(runs):
         inband_text = f"{figures.inband_dbfs:.2f}" if figures.bin_powers.size else "not measured"
         sndr = [f"{value:.2f}" if np.isfinite(value) else "not measured"
                 for value in (figures.sndr_transistors_db, figures.sndr_model_db)]
-        frequency = run.data["sine_bin"] / (PERIOD_SAMPLES * FRAME)
         linear = (["not measured"] * 3 if not np.isfinite(figures.gain_ratio) else
-                  [f"{figures.gain_ratio:.5f}", f"{-figures.phase_degrees / 360 / frequency * 1e9:.2f}",
+                  [f"{figures.gain_ratio:.5f}", f"{delay_ns(run):.2f}",
                    f"{figures.residual_dbfs:.2f}"])
         lines.append(f"| {relative(run.out)} | bin {run.data['sine_bin']} "
                      f"({run.data['sine_bin'] * 7.8125:g} kHz), {run.data['phase_degrees']:g} degrees "
@@ -585,8 +585,7 @@ def record_text(runs, samples, record_path, pooled=None, dof_per_run=None, white
         model_on, model_off = noise_levels
         cap = noise_for_sndr(SNDR_LIMIT_DB, LEVEL_DBFS)
         gains = [run.figures.gain_ratio for run in runs]
-        delays = [-run.figures.phase_degrees / 360 / (run.data["sine_bin"] / (PERIOD_SAMPLES * FRAME)) * 1e9
-                  for run in runs]
+        delays = [delay_ns(run) for run in runs]
         body += ["The transistors and the model differ also by a gain and a delay: at the sine's bin the "
                  f"transistors' codes stand {1e2 * (min(gains) - 1):.3f}% to {1e2 * (max(gains) - 1):.3f}% "
                  f"above the model's and {min(delays):.1f} to {max(delays):.1f} ns behind them (table of runs). "

@@ -157,12 +157,13 @@ def main(argv):
         raise InputError("--jobs and --cores must be at least 1")
 
     WORK.mkdir(parents=True, exist_ok=True)
+    groups = {}
+    for name in args.benches:
+        groups.setdefault(location(name)[0], []).append(name)
     tight_configs, settings = {}, {}
-    for config_name in sorted({location(name)[0] for name in args.benches}):
-        benches = [location(name)[1] for name in args.benches if location(name)[0] == config_name]
-        tight_configs[config_name], found = write_config(config_name, benches)
-        settings.update({name: found[location(name)[1]] for name in args.benches
-                         if location(name)[0] == config_name})
+    for config_name, names in sorted(groups.items()):
+        tight_configs[config_name], found = write_config(config_name, [location(name)[1] for name in names])
+        settings.update({name: found[location(name)[1]] for name in names})
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         runs = {}
         for name in args.benches:
