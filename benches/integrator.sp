@@ -75,39 +75,38 @@ xlatch outn outp q q_n vdda 0 srlatch
 .control
 save v(vdda) v(vcm) v(top_p) v(top_n) v(xcore.c3_p) v(xcore.c3_n) v(xcore.xint.c2_p) v(xcore.xint.c2_n) v(xcore.xcomp.xp) v(xcore.xcomp.xn)
 
-* start each search on a bracket about the nominal balance, and widen an end to the outer bracket
-* where a balance lies outside
-* The start brackets hold balances with up to about 0.17 V of offset, and the outer brackets 3 sigma
-* of offset on a balance of either sign. A reversed integrator pair puts a balance near -0.14 V at
-* ss_cold, where the bench must still print its negative gain.
-let lo_a = -0.10
-let hi_a = 0.25
-let lo_b = -0.25
-let hi_b = 0.10
+* start each search at the nominal balance and step to where the first reading points
+* The first step takes the imbalance's slope on the sampled input at tt, -0.13 per volt; the later
+* steps take the secant through the last two readings, so a slope far from that costs one pass. The
+* searches stay inside -0.35 to 0.45 V and -0.45 to 0.35 V, which hold 3 sigma of offset on a
+* balance of either sign. A reversed integrator pair puts a balance near -0.14 V at ss_cold, where
+* the bench must still print its negative gain.
+let slope_guess = -0.13
 let outer_lo_a = -0.35
 let outer_hi_a = 0.45
 let outer_lo_b = -0.45
 let outer_hi_b = 0.35
-let t_lo_a = 0
-let t_hi_a = 0
-let t_lo_b = 0
-let t_hi_b = 0
-let f_lo_a = 0
-let f_hi_a = 0
-let f_lo_b = 0
-let f_hi_b = 0
+let xa_now = 0.085
+let xb_now = -0.085
+let xa_last = 0
+let xb_last = 0
+let fa_last = 0
+let fb_last = 0
+let ta_last = 0
+let tb_last = 0
 let xa_prev = 0
 let xb_prev = 0
 let fa_prev = 0
 let fb_prev = 0
-let new_end_a = 2
-let new_end_b = 2
-let widened_a = 0
-let widened_b = 0
-let xa_now = lo_a
-let xb_now = lo_b
+let ta_prev = 0
+let tb_prev = 0
+let step_a = 1
+let step_b = 1
+let dist_a = 1
+let dist_b = 1
 let pass = 0
 let failed = 0
+let settled = 0
 let v3_plus = 0
 let v3_minus = 0
 let v3_start_plus = 0
@@ -122,11 +121,11 @@ let c2_minus = 0
 let c3_rest = 0
 let c3_eval = 0
 
-* search both balances by secant steps inside a bracket, at most ten passes
+* search both balances by secant steps, at most ten passes
 * The imbalance is read when the integration nodes have fallen by a tenth, before the latch
 * turns on. Later, its feedback onto those nodes puts a step into the imbalance at the balance.
-* The search runs on the sampled input, and each end of a bracket keeps the top-plate difference
-* that it gave just before the firing, so the balance is found in top-plate volts.
+* The search runs on the sampled input, and each reading keeps the top-plate difference that it
+* gave just before the firing, so the balance is found in top-plate volts.
 while pass lt 10
   alterparam xa = $&xa_now
   alterparam xb = $&xb_now
@@ -134,7 +133,7 @@ while pass lt 10
   if pass eq 0
     tran 2n 1830n
   else
-    tran 2n 580n
+    tran 2n 560n
   end
   let early = 1.8 * v(vdda)[0]
   let cm = v(xcore.xcomp.xp) + v(xcore.xcomp.xn)
@@ -151,7 +150,7 @@ while pass lt 10
   if ta lt 225e-9
     meas tran fa find imb at=$&ta
   end
-  if tb lt 575e-9
+  if tb lt 558e-9
     meas tran fb find imb at=$&tb
   end
   meas tran top_a find vbal at=199n
@@ -217,149 +216,82 @@ while pass lt 10
     let vcm_low = vcmlow
   end
 
-  * keep the bracket on the last reading of each sign
-  * new_end is 2 while the trial point is a new low end, 1 while it is a new high end.
-  let pending_a = new_end_a
-  let pending_b = new_end_b
-  if new_end_a eq 2
-    let f_lo_a = fa
-    let t_lo_a = top_a
-  end
-  if new_end_a eq 1
-    let f_hi_a = fa
-    let t_hi_a = top_a
-  end
-  if new_end_b eq 2
-    let f_lo_b = fb
-    let t_lo_b = top_b
-  end
-  if new_end_b eq 1
-    let f_hi_b = fb
-    let t_hi_b = top_b
-  end
-  if new_end_a eq 0
-    if fa * f_hi_a gt 0
-      let hi_a = xa_now
-      let f_hi_a = fa
-      let t_hi_a = top_a
-    else
-      let lo_a = xa_now
-      let f_lo_a = fa
-      let t_lo_a = top_a
-    end
-  end
-  if new_end_b eq 0
-    if fb * f_hi_b gt 0
-      let hi_b = xb_now
-      let f_hi_b = fb
-      let t_hi_b = top_b
-    else
-      let lo_b = xb_now
-      let f_lo_b = fb
-      let t_lo_b = top_b
-    end
-  end
-  let new_end_a = 0
-  let new_end_b = 0
-
-  * read the high ends in the second pass
-  if pass eq 0
-    let new_end_a = 1
-    let new_end_b = 1
-  end
-
-  * widen towards the end whose imbalance is smaller, once
-  if pending_a eq 1 or (pending_a eq 2 and pass gt 0)
-    if f_lo_a * f_hi_a ge 0
-      if widened_a eq 1
-        echo integrator bench: a balance lies outside its bracket
-        let failed = 1
-        break
-      end
-      let widened_a = 1
-      if abs(f_hi_a) lt abs(f_lo_a)
-        let lo_a = hi_a
-        let f_lo_a = f_hi_a
-        let t_lo_a = t_hi_a
-        let hi_a = outer_hi_a
-        let new_end_a = 1
-      else
-        let hi_a = lo_a
-        let f_hi_a = f_lo_a
-        let t_hi_a = t_lo_a
-        let lo_a = outer_lo_a
-        let new_end_a = 2
-      end
-    end
-  end
-  if pending_b eq 1 or (pending_b eq 2 and pass gt 0)
-    if f_lo_b * f_hi_b ge 0
-      if widened_b eq 1
-        echo integrator bench: a balance lies outside its bracket
-        let failed = 1
-        break
-      end
-      let widened_b = 1
-      if abs(f_hi_b) lt abs(f_lo_b)
-        let lo_b = hi_b
-        let f_lo_b = f_hi_b
-        let t_lo_b = t_hi_b
-        let hi_b = outer_hi_b
-        let new_end_b = 1
-      else
-        let hi_b = lo_b
-        let f_hi_b = f_lo_b
-        let t_hi_b = t_lo_b
-        let lo_b = outer_lo_b
-        let new_end_b = 2
-      end
-    end
-  end
-
-  * next trial point: a new end, else the secant through the last two readings where it falls
-  * inside the bracket, else the false-position point
-  let xa_last = xa_now
-  let xb_last = xb_now
-  if new_end_a eq 1
-    let xa_now = hi_a
-  end
-  if new_end_a eq 2
-    let xa_now = lo_a
-  end
-  if new_end_a eq 0
-    let xa_now = (lo_a * f_hi_a - hi_a * f_lo_a) / (f_hi_a - f_lo_a)
-    if fa ne fa_prev
-      let secant = xa_last - fa * (xa_last - xa_prev) / (fa - fa_prev)
-      if secant gt lo_a and secant lt hi_a
-        let xa_now = secant
-      end
-    end
-  end
-  if new_end_b eq 1
-    let xb_now = hi_b
-  end
-  if new_end_b eq 2
-    let xb_now = lo_b
-  end
-  if new_end_b eq 0
-    let xb_now = (lo_b * f_hi_b - hi_b * f_lo_b) / (f_hi_b - f_lo_b)
-    if fb ne fb_prev
-      let secant = xb_last - fb * (xb_last - xb_prev) / (fb - fb_prev)
-      if secant gt lo_b and secant lt hi_b
-        let xb_now = secant
-      end
-    end
-  end
-  echo search pass $&pass at $&xa_last $&xb_last gives $&fa $&fb
+  * keep this reading and the one before
   let xa_prev = xa_last
+  let fa_prev = fa_last
+  let ta_prev = ta_last
   let xb_prev = xb_last
-  let fa_prev = fa
-  let fb_prev = fb
+  let fb_prev = fb_last
+  let tb_prev = tb_last
+  let xa_last = xa_now
+  let fa_last = fa
+  let ta_last = top_a
+  let xb_last = xb_now
+  let fb_last = fb
+  let tb_last = top_b
+  echo search pass $&pass at $&xa_last $&xb_last gives $&fa $&fb
+
+  * next trial point: from the first reading along the slope guess, later by the secant, whose
+  * slope must have the guess's sign; a step that would leave the outer bracket stops at its end
+  let secant_a = 0
+  let secant_b = 0
+  if pass eq 0
+    let xa_now = xa_last - fa_last / slope_guess
+    let xb_now = xb_last - fb_last / slope_guess
+  else
+    let slope_a = slope_guess
+    let slope_b = slope_guess
+    if xa_last ne xa_prev and (fa_last - fa_prev) / (xa_last - xa_prev) * slope_guess gt 0
+      let slope_a = (fa_last - fa_prev) / (xa_last - xa_prev)
+      let secant_a = 1
+    end
+    if xb_last ne xb_prev and (fb_last - fb_prev) / (xb_last - xb_prev) * slope_guess gt 0
+      let slope_b = (fb_last - fb_prev) / (xb_last - xb_prev)
+      let secant_b = 1
+    end
+    let xa_now = xa_last - fa_last / slope_a
+    let xb_now = xb_last - fb_last / slope_b
+  end
+  let at_end_a = 0
+  let at_end_b = 0
+  if xa_now lt outer_lo_a
+    let xa_now = outer_lo_a
+    let at_end_a = 1
+  end
+  if xa_now gt outer_hi_a
+    let xa_now = outer_hi_a
+    let at_end_a = 1
+  end
+  if xb_now lt outer_lo_b
+    let xb_now = outer_lo_b
+    let at_end_b = 1
+  end
+  if xb_now gt outer_hi_b
+    let xb_now = outer_hi_b
+    let at_end_b = 1
+  end
+  if (at_end_a eq 1 and xa_now eq xa_last) or (at_end_b eq 1 and xb_now eq xb_last)
+    echo integrator bench: a balance lies outside its bracket
+    let failed = 1
+    break
+  end
+  let step_a = abs(xa_now - xa_last)
+  let step_b = abs(xb_now - xb_last)
   let pass = pass + 1
 
-  * stop once both trial points move by less than 100 uV
-  if new_end_a eq 0 and new_end_b eq 0
-    if abs(xa_now - xa_last) lt 100e-6 and abs(xb_now - xb_last) lt 100e-6
+  * stop once each next step is a secant step under 1 mV whose error is under about 10 uV, and take
+  * its point
+  * A secant's error is about K times the errors of its two readings, and K came out near 0.41 per
+  * volt from the tt readings (errors of 8.4 mV and 0.58 mV, then 2 uV). The two errors are about
+  * the step and the earlier reading's distance from the new point, so their product must stay
+  * under 25e-6 V squared. The balance takes the same secant over the top-plate readings.
+  let dist_a = abs(xa_now - xa_prev)
+  let dist_b = abs(xb_now - xb_prev)
+  if secant_a eq 1 and secant_b eq 1 and at_end_a eq 0 and at_end_b eq 0
+    if step_a lt 1e-3 and step_b lt 1e-3 and step_a * dist_a lt 25e-6 and step_b * dist_b lt 25e-6
+      let bala = ta_last - fa_last * (ta_last - ta_prev) / (fa_last - fa_prev)
+      let balb = tb_last - fb_last * (tb_last - tb_prev) / (fb_last - fb_prev)
+      let settled = 1
       break
     end
   end
@@ -368,30 +300,23 @@ end
 if failed eq 1
   quit 1
 end
-
-* the balance interpolates the bracket, settled once the trial point moved by less than 200 uV
-* The loop stops at 100 uV, and the bound holds a search that ran out of passes. One percent of the
-* pair ratio is about 0.8 mV of balance, and the imbalance's numerical noise at ff_hot moves the
-* last passes by up to about 0.1 mV. The top plates follow the sampled input in proportion, so the
-* same interpolation over the top-plate readings gives the balance.
-let step_a = abs(xa_now - xa_last)
-let step_b = abs(xb_now - xb_last)
-let search_step_uv = max(step_a, step_b) * 1e6
-if search_step_uv gt 200
-  echo integrator bench: the search moved $&search_step_uv uV in its last pass
+if settled eq 0
+  echo integrator bench: the search did not settle in ten passes
   quit 1
 end
 
+* the last step, taken by extrapolation, and the earlier reading's distance from its point
+let search_step_uv = max(step_a, step_b) * 1e6
+let search_distance_mv = max(dist_a, dist_b) * 1e3
+let search_passes = pass
 * pair ratio from the two balances, loss of the first sharing from node voltages
-let bala = (t_lo_a * f_hi_a - t_hi_a * f_lo_a) / (f_hi_a - f_lo_a)
-let balb = (t_lo_b * f_hi_b - t_hi_b * f_lo_b) / (f_hi_b - f_lo_b)
 let pair_ratio = (bala - balb) / (v3_plus - v3_minus)
 let share_loss = (c2_plus / top_plus + c2_minus / top_minus) / 2
 let gain = pair_ratio * share_loss
 let ntf_zero = (v3_frame_plus - v3_frame_minus) / (v3_start_plus - v3_start_minus)
 let offset_mv = (bala + balb) / 2 * 1000
 let kickback_mv = (c3_rest - c3_eval) * 1000
-print search_step_uv bala balb
+print search_passes search_step_uv search_distance_mv bala balb
 print v3_plus v3_minus vcm_low
 print pair_ratio share_loss ntf_zero offset_mv kickback_mv
 print gain

@@ -80,7 +80,7 @@ A second set of faults came from the first full run at every corner with mismatc
    * - R3
      - The gain bench could not give g. Its secant search started from fixed points and ran six passes, so 10 of 15 runs printed no gain, and at ss_cold its standard-threshold top-plate drive switch passed 29.6 mV of a 70 mV residue, which made g read 33.
      - high
-     - Each balance is found by Illinois false position inside a fixed bracket in eight passes, the imbalance is read before the latch conducts, a run whose balance leaves its bracket, whose comparator does not fire, whose readings fail or whose last step exceeds 200 uV exits with an error, and every figure checks that its measure ran. The zero comes from the difference of a +R and a -R frame. The failure note Gain search that did not settle gives the causes. To save CI time the search later took secant steps from a bracket about the nominal balance, widened once where needed, and stops once a step is under 100 uV, in four to seven passes (failure note Bench steps cut for CI time).
+     - Each balance is found by Illinois false position inside a fixed bracket in eight passes, the imbalance is read before the latch conducts, a run whose balance leaves its bracket, whose comparator does not fire, whose readings fail or whose search does not settle exits with an error, and every figure checks that its measure ran. The zero comes from the difference of a +R and a -R frame. The failure note Gain search that did not settle gives the causes. To save CI time the search later took secant steps from a bracket about the nominal balance, widened once where needed, and stopped once a step was under 100 uV, in four to seven passes. It now starts at the nominal balance, steps along the nominal slope and then by secant, and stops once the next secant step is under 1 mV with an error under about 10 uV, in two to four passes (failure note Bench steps cut for CI time).
      - integrator bench, 5 mismatch samples at every corner, and ``tests/test_integrator_search.py``, which runs the bench's own search on a stand-in circuit with a known pair ratio, offset, sharing loss and zero. Result: all 18 runs print their figures. The mean balance of the samples, the input-referred offset, lies between -52.2 and +15.7 mV. Each of the 18 runs took about 5 minutes of wall time in CI, with eight runs at once on 8 cores.
    * - R4
      - g was measured with driven top plates and an ideal 0.90 V vcm, while in the converter the top plates float after the sampler's switches open and vcm comes from the divider, 30 to 90 mV lower. g read 12.3 to 12.5, below the middle of its window, and the kickback onto C3 was 13 to 23 mV per firing.

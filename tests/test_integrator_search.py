@@ -54,8 +54,8 @@ bc2n c2_n 0 v=0.9 - v(c2)/2
 .subckt comp d v3 clk vdda
 cxp xp 0 1p
 cxn xn 0 1p
-bxp xp 0 i=v(clk) > 0.9 ? 20u * (1 - 2 * (v(d) - pair * v(v3) - voff)) : -1m * (v(vdda) - v(xp))
-bxn xn 0 i=v(clk) > 0.9 ? 20u * (1 + 2 * (v(d) - pair * v(v3) - voff)) : -1m * (v(vdda) - v(xn))
+bxp xp 0 i=v(clk) > 0.9 ? 100u * (1 - 2 * (v(d) - pair * v(v3) - voff)) : -1m * (v(vdda) - v(xp))
+bxn xn 0 i=v(clk) > 0.9 ? 100u * (1 + 2 * (v(d) - pair * v(v3) - voff)) : -1m * (v(vdda) - v(xn))
 .ends
 
 {control}
@@ -102,7 +102,8 @@ def test_search_finds_a_known_balance(tmp_path, pair_ratio, offset):
     assert figures["gain"] == pytest.approx(pair_ratio * 8 / 9, rel=3e-3)
     assert figures["ntf_zero"] == pytest.approx(0.9, rel=1e-3)
     assert figures["kickback_mv"] == pytest.approx(10, rel=1e-2)
-    assert figures["search_step_uv"] < 200
+    assert figures["search_step_uv"] < 1000
+    assert figures["search_step_uv"] * figures["search_distance_mv"] < 25e3
 
 
 def test_balance_outside_the_bracket_fails(tmp_path):

@@ -65,3 +65,25 @@ ss_cold runs still stopped at 50 uV, and at sample 2 the imbalance's numerical n
 steps near 50 uV for three passes, so the stop was raised to 100 uV, an eighth of a percent of g.
 On a copy with the integrator pair reversed, also with the 50 uV stop, the search widened its
 bracket at ss_cold sample 5 and gave -14.29 there, and -11.92 to -13.95 at the other samples.
+
+The search was cut a third time for CI time. The imbalance turned out close to linear in the
+trial input, with a slope near -0.13 per volt at tt, and a secant's error was about 0.41 per volt
+times the errors of its two readings (8.4 mV and 0.58 mV at tt, then 2 uV). So the first trial
+point is now the nominal balance of 85 mV, the second steps from it along that slope, and the
+later ones take the secant through the last two readings. The search stops once the next secant
+step is under 1 mV and its product with the earlier reading's distance is under 25e-6 V squared,
+which bounds the error of that step near 10 uV, and it takes the secant's point as the balance.
+Passes after the first end at 560 ns instead of 580 ns, after the last reading. ``signoff sim``
+of the integrator at every corner, with 5 samples, ran this search and the one before side by
+side, four runs of each at once on 8 cores:
+
+| Corner | g over the samples | Largest change of g | Passes, before and now | Seconds a run, before and now |
+|---|---|---|---|---|
+| tt | 11.98 to 13.81 | 0.040% | 5 and 2 to 3 | 107 to 119 and 59 to 80 |
+| ss_cold | 11.88 to 14.13 | 0.055% | 5 to 7 and 3 | 106 to 142 and 70 to 87 |
+| ff_hot | 11.87 to 13.45 | 0.021% | 4 to 6 and 2 to 3 | 85 to 106 and 53 to 72 |
+
+The changes of g lie inside the 0.14% that a tenth of the tolerance with half the step gives, and
+the offsets agree within 0.05 mV. ``tolerance/run.py integrator`` with the new search passed at
+every corner, at 0.14%, 0.03% and 0.09%. On a copy with the integrator pair reversed the search
+took three or four passes and gave -14.36 to -11.94 at all 15 samples, which the row misses.

@@ -98,7 +98,7 @@ Every row is judged on one bench, at the corners and mismatch samples that the l
 | Bench | Configuration | What it measures | Rows | Corners and samples | Minutes a run |
 |---|---|---|---|---|---|
 | model | colshape | a, g, the offset and the bit weights from the integrator and cdac decks, the comparator's .noise estimate at its mid-integration bias, then the loop model's SNDR on a 65,536-sample record | sndr, sndr_stretch | tt, ss_cold, ff_hot, 5 samples each | 2.4 to 3.6 |
-| integrator | colshape | Two balance searches of the comparator at residues of +10 and -10 LSB on C3, with the sampler and both CDAC sides, for g, the NTF zero, the offset and the kickback. Each search starts on a bracket about its nominal balance, widens it once where the balance lies outside, and takes secant steps until they move less than 100 uV, in four to seven passes of one ngspice run | integrator_gain, ntf_zero | 5 samples at each corner for the gain, nominal devices at each corner for the zero | 1.6 to 2.8, and 1.7 to 2.4 with the polarity fault |
+| integrator | colshape | Two balance searches of the comparator at residues of +10 and -10 LSB on C3, with the sampler and both CDAC sides, for g, the NTF zero, the offset and the kickback. Each search starts at its nominal balance, steps along the nominal slope, then takes secant steps until the next one is under 1 mV and its error under about 10 uV, in two to four passes of one ngspice run | integrator_gain, ntf_zero | 5 samples at each corner for the gain, nominal devices at each corner for the zero | 1.6 to 2.8, and 1.7 to 2.4 with the polarity fault |
 | decision | colshape | Clock edge to the SR latch's decision at 1 mV of each sign, and the energy per decision | decision_time | tt, ss_cold, ff_hot | under 0.1 |
 | cdac | colshape | Each bit's weight on one CDAC side with its estimated parasitics, the LSB array against binary, and the settling | lsb_array_weight | tt, ss_cold, ff_hot | 0.5 to 0.6 |
 | testmode | colshape | Whole converter in test mode, eight DC inputs from code 13 to code 242, one conversion each after a warm-up | testmode_error, testmode_offset | tt, ss_cold, ff_hot | 4.6 to 5.0 |
