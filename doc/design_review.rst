@@ -51,7 +51,7 @@ The plan was reviewed before any circuit was designed. The reviewers had only th
      - The CI estimate left out the search benches and assumed a fast simulation rate.
      - medium
      - testmode converts its eight inputs in one run, ns_dc uses two levels, the integrator searches by bracketed false position inside one run, and each bench's time limit comes from the rate measured on the first whole converter.
-     - CI wall time and the measured whole-converter rate. Result: CI on a clean clone of commit f4ea386, with the model, agreement and flow benches, took 83 minutes of wall time and 332 CPU-minutes on 8 cores. The longest runs were ns_dc at about 22 minutes and ns_sine at about 20 minutes each, with eight runs at once. CI time stays in signoff/pending against the 30-minute aim.
+     - CI wall time and the measured whole-converter rate. Result: CI on a clean clone of commit f4ea386, with the model, agreement and flow benches, took 83 minutes of wall time and 332 CPU-minutes on 8 cores. The longest runs were ns_dc at about 22 minutes and ns_sine at about 20 minutes each, with eight runs at once. Three rounds of cuts later (failure note Bench steps cut for CI time), CI on a clean clone of commit 1adb868 took 26.9 minutes of wall time and about 146 CPU-minutes, within the bounds of 30 minutes and 200 CPU-minutes.
 
 Corners and mismatch
 --------------------

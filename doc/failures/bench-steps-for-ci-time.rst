@@ -87,3 +87,6 @@ The changes of g lie inside the 0.14% that a tenth of the tolerance with half th
 the offsets agree within 0.05 mV. ``tolerance/run.py integrator`` with the new search passed at
 every corner, at 0.14%, 0.03% and 0.09%. On a copy with the integrator pair reversed the search
 took three or four passes and gave -14.36 to -11.94 at all 15 samples, which the row misses.
+In the CI run of commit 1adb868 on a clean clone the integrator bench took 0.8 to 1.2 minutes a
+run, 0.9 to 1.5 under the polarity fault, and the model bench 1.4 to 1.9. The spec phase took
+1048 s and the fault phase 537 s, and CI as a whole 26.9 minutes and about 146 CPU-minutes.

@@ -50,7 +50,7 @@ A code step is 1.8 V/256 of differential input, and the ideal code of an input v
 
 ## Results
 
-The figures below come from the CI run of commit 4f1561a on a clean clone (`bash .ci/run`, which runs `signoff run` on signoff/colshape.toml and, on one core beside it, on signoff/nscore.toml). nscore, the drawn core, was simulated from its layout as Magic extracts it, with capacitance only. The sampler, both CDAC sides and the SR latch were simulated from their schematics, the CDAC with its estimated plate parasitics, so signoff calls every colshape.toml figure "schematic". The logic ran as RTL and through the OpenROAD flow. The SNDR rows come from the model, with a, g, the CDAC weights, the offset and the comparator's .noise estimate simulated by the model bench at the same corner and sample. doc/datasheet.md gathers every figure with its source. Rows that are missed or not built stand in signoff/pending. Every row of that run passed, both configurations ended SIGNOFF PASS, and its fault phase caught all three of colshape's planted faults and nscore's layout fault. The run took 40.6 minutes of wall time and about 213 CPU-minutes on 8 cores, against the aim of 30 minutes (signoff/pending, ci_time).
+The figures below come from the CI run of commit 1adb868 on a clean clone (`bash .ci/run`, which runs `signoff run` on signoff/colshape.toml and, on one core beside it, on signoff/nscore.toml). nscore, the drawn core, was simulated from its layout as Magic extracts it, with capacitance only. The sampler, both CDAC sides and the SR latch were simulated from their schematics, the CDAC with its estimated plate parasitics, so signoff calls every colshape.toml figure "schematic". The logic ran as RTL and through the OpenROAD flow. The SNDR rows come from the model, with a, g, the CDAC weights, the offset and the comparator's .noise estimate simulated by the model bench at the same corner and sample. doc/datasheet.md gathers every figure with its source. Rows that are missed or not built stand in signoff/pending. Every row of that run passed, both configurations ended SIGNOFF PASS, and its fault phase caught all three of colshape's planted faults and nscore's layout fault. The run took 26.9 minutes of wall time and about 146 CPU-minutes on 8 cores, within the bounds of 30 minutes and 200 CPU-minutes.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Source |
 |---|---|---|---|---|---|---|
@@ -67,8 +67,8 @@ The figures below come from the CI run of commit 4f1561a on a clean clone (`bash
 | ntf_zero | 0.88 to 0.92 | 0.903 | 0.903 | 0.900 | integrator | extracted core |
 | logic_bench, failures | 0 | 0 | | | logic | RTL in Icarus |
 | logic_reset, unknown outputs | 0 | 0 | | | logic_reset | RTL in Icarus |
-| sndr, dB, 5 samples | at least 62 | 69.11 to 72.52 | 69.49 to 73.75 | 68.26 to 72.02 | model | model, parameters from the extracted core |
-| sndr_stretch, dB, 5 samples | at least 68 (stretch) | 69.11 to 72.52 | 69.49 to 73.75 | 68.26 to 72.02 | model | model, parameters from the extracted core |
+| sndr, dB, 5 samples | at least 62 | 69.11 to 72.49 | 69.46 to 73.72 | 68.27 to 71.91 | model | model, parameters from the extracted core |
+| sndr_stretch, dB, 5 samples | at least 68 (stretch) | 69.11 to 72.49 | 69.46 to 73.72 | 68.27 to 71.91 | model | model, parameters from the extracted core |
 | model_agreement, LSB rms | at most 0.3 | 0.148 | | | agreement | model against the extracted core |
 | logic_setup_slack, ns | at least 0 | 0 | | | flow | routed layout, slow and fast Liberty |
 | logic_hold_slack, ns | at least 0 | 0.109 | | | flow | routed layout, slow and fast Liberty |
@@ -97,20 +97,20 @@ Every row is judged on one bench, at the corners and mismatch samples that the l
 
 | Bench | Configuration | What it measures | Rows | Corners and samples | Minutes a run |
 |---|---|---|---|---|---|
-| model | colshape | a, g, the offset and the bit weights from the integrator and cdac decks, the comparator's .noise estimate at its mid-integration bias, then the loop model's SNDR on a 65,536-sample record | sndr, sndr_stretch | tt, ss_cold, ff_hot, 5 samples each | 2.4 to 3.6 |
-| integrator | colshape | Two balance searches of the comparator at residues of +10 and -10 LSB on C3, with the sampler and both CDAC sides, for g, the NTF zero, the offset and the kickback. Each search starts at its nominal balance, steps along the nominal slope, then takes secant steps until the next one is under 1 mV and its error under about 10 uV, in two to four passes of one ngspice run | integrator_gain, ntf_zero | 5 samples at each corner for the gain, nominal devices at each corner for the zero | 1.6 to 2.8, and 1.7 to 2.4 with the polarity fault |
+| model | colshape | a, g, the offset and the bit weights from the integrator and cdac decks, the comparator's .noise estimate at its mid-integration bias, then the loop model's SNDR on a 65,536-sample record | sndr, sndr_stretch | tt, ss_cold, ff_hot, 5 samples each | 1.4 to 1.9 |
+| integrator | colshape | Two balance searches of the comparator at residues of +10 and -10 LSB on C3, with the sampler and both CDAC sides, for g, the NTF zero, the offset and the kickback. Each search starts at its nominal balance, steps along the nominal slope, then takes secant steps until the next one is under 1 mV and its error under about 10 uV, in two to four passes of one ngspice run | integrator_gain, ntf_zero | 5 samples at each corner for the gain, nominal devices at each corner for the zero | 0.8 to 1.2, and 0.9 to 1.5 with the polarity fault |
 | decision | colshape | Clock edge to the SR latch's decision at 1 mV of each sign, and the energy per decision | decision_time | tt, ss_cold, ff_hot | under 0.1 |
-| cdac | colshape | Each bit's weight on one CDAC side with its estimated parasitics, the LSB array against binary, and the settling | lsb_array_weight | tt, ss_cold, ff_hot | 0.5 to 0.6 |
-| testmode | colshape | Whole converter in test mode, eight DC inputs from code 13 to code 242, one conversion each after a warm-up | testmode_error, testmode_offset | tt, ss_cold, ff_hot | 4.6 to 5.0 |
-| ns_dc | colshape | Whole converter in noise-shaping mode, DC at -1 dBFS of each sign, 8-sample averages after three warm-up samples, at reltol 1e-5 | ns_function | tt, ss_cold, ff_hot | 16.0 to 16.6 |
-| ns_sine | colshape | Whole converter in noise-shaping mode, a 25 kHz sine at -1 dBFS over 40 samples, and the analog power | ns_function_typical, analog_power, analog_power_stretch | tt | 16.5 |
-| agreement | colshape | The ns_sine run against the model with its noise off on the same sampled inputs, with a, g and the weights from the integrator and cdac decks | model_agreement | tt | 18.9 |
+| cdac | colshape | Each bit's weight on one CDAC side with its estimated parasitics, the LSB array against binary, and the settling | lsb_array_weight | tt, ss_cold, ff_hot | 0.4 to 0.5 |
+| testmode | colshape | Whole converter in test mode, eight DC inputs from code 13 to code 242, one conversion each after a warm-up | testmode_error, testmode_offset | tt, ss_cold, ff_hot | 3.4 to 4.2 |
+| ns_dc | colshape | Whole converter in noise-shaping mode, DC at -1 dBFS of each sign, 8-sample averages after three warm-up samples, at reltol 1e-5 | ns_function | tt, ss_cold, ff_hot | 12.2 to 14.1 |
+| ns_sine | colshape | Whole converter in noise-shaping mode, a 25 kHz sine at -1 dBFS over 40 samples, and the analog power | ns_function_typical, analog_power, analog_power_stretch | tt | 14.2 |
+| agreement | colshape | The ns_sine run against the model with its noise off on the same sampled inputs, with a, g and the weights from the integrator and cdac decks | model_agreement | tt | 15.4 |
 | logic | colshape | Self-checking RTL bench of sar_control against its frame model in Icarus | logic_bench | one run | under 0.1 |
 | logic_reset | colshape | Outputs left unknown after reset in Icarus | logic_reset | one run | under 0.1 |
-| flow | colshape | sar_control through the stock OpenROAD flow, slacks at the slow and fast Liberty corners with a 5% derate, routing violations, and the clock-gating checks | logic_setup_slack, logic_hold_slack, logic_route | one run | 2.2 |
+| flow | colshape | sar_control through the stock OpenROAD flow, slacks at the slow and fast Liberty corners with a 5% derate, routing violations, and the clock-gating checks | logic_setup_slack, logic_hold_slack, logic_route | one run | 1.9 |
 | decision | nscore | The same decision on the extracted core alone, its outputs loaded by the SR latch's input capacitance | decision_time | tt, ss_cold, ff_hot | 0.2 to 0.3 |
 
-The planted faults rerun their rows in a copy of the tree: the bridge left at its ideal 16/15 C0 (lsb_array_weight), the integrator pair wired with the wrong polarity (integrator_gain), share_c3 left unblocked in test mode (logic_bench), and, in nscore's own configuration, an integrator-pair finger whose gate is on the main input (lvs). signoff gives each fault of a configuration the cores divided by the number of its faults, so the polarity fault's 15 integrator runs go two at a time, and took 946 s of the run's 2433 s. signoff starts the runs in the order of the locked rows, so the three converter decks and the agreement bench start first, and the flow, whose row stands last, ran alone for the last 2.2 minutes of the spec phase.
+The planted faults rerun their rows in a copy of the tree: the bridge left at its ideal 16/15 C0 (lsb_array_weight), the integrator pair wired with the wrong polarity (integrator_gain), share_c3 left unblocked in test mode (logic_bench), and, in nscore's own configuration, an integrator-pair finger whose gate is on the main input (lvs). signoff gives each fault of a configuration the cores divided by the number of its faults, so the polarity fault's 15 integrator runs go two at a time, and took 537 s of the run's 1616 s. signoff starts the runs in the order of the locked rows, so the three converter decks and the agreement bench start first, and the flow, whose row stands last, ran alone for the last 1.6 minutes of the spec phase.
 
 ## Set-up
 
