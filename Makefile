@@ -38,16 +38,25 @@ build/gds/nscore.gds: layout/nscore.tcl
 
 rtl: build/rtl/sar_control.vvp build/rtl/sar_control_tb.vvp build/rtl/sar_control_reset_tb.vvp
 
+# kit's functional models of the standard cells that the logic instantiates
+# Icarus elaborates only the cells in use, and the timing models need delayed nets that it does not drive.
+CELL_MODELS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog/primitives.v \
+  $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd.v
+CELL_FLAGS := -DFUNCTIONAL -DUNIT_DELAY=
+
+$(CELL_MODELS):
+	@echo "missing the kit's cell model $@, check PDK_ROOT"; exit 1
+
 # compile the logic for d_cosim
 # The ivlng shim takes the first top-level module, so name the wrapper.
-build/rtl/sar_control.vvp: rtl/sar_control.sv rtl/sar_control_cosim.sv
+build/rtl/sar_control.vvp: rtl/sar_control.sv rtl/sar_control_cosim.sv $(CELL_MODELS)
 	@mkdir -p build/rtl
-	iverilog -g2012 -Wall -s sar_control_cosim -o $@ $^
+	iverilog -g2012 -Wall $(CELL_FLAGS) -s sar_control_cosim -o $@ $^
 
 # compile the logic testbenches
-build/rtl/%_tb.vvp: rtl/sar_control.sv tests/rtl/%_tb.sv
+build/rtl/%_tb.vvp: rtl/sar_control.sv tests/rtl/%_tb.sv $(CELL_MODELS)
 	@mkdir -p build/rtl
-	iverilog -g2012 -Wall -s $*_tb -o $@ $^
+	iverilog -g2012 -Wall $(CELL_FLAGS) -s $*_tb -o $@ $^
 
 # add the frame model to the logic bench
 build/rtl/sar_control_tb.vvp: tests/rtl/sar_frame_model.sv

@@ -69,31 +69,29 @@ module sar_control (
             if (bit_cycle) dec_out <= dec;
         end
 
-    // Gate the comparator clock into the low halves of B7..B0
+    // Gate the three phases with the kit's integrated clock gate
+    // Each gate's latch and AND share one clock pin, so no skew between them can cut or stretch a pulse. The
+    // latch has no reset, so a pulse in progress when rst_n falls runs to its normal end.
+    logic clk_inverted;
     logic comp_enable;
-
-    always_latch
-        if (!rst_n)   comp_enable = 1'b0;
-        else if (clk) comp_enable = bit_cycle;
-
-    assign comp_clk = ~clk & comp_enable;
-
-    // Gate the high half of N for the first sharing
     logic top_enable;
-
-    always_latch
-        if (!rst_n)    top_enable = 1'b0;
-        else if (!clk) top_enable = state == LAST_BIT;
-
-    assign share_top = clk & top_enable;
-
-    // Gate the low half of N for the second sharing, blocked in test mode
     logic c3_enable;
 
-    always_latch
-        if (!rst_n)   c3_enable = 1'b0;
-        else if (clk) c3_enable = state == SHARE && !hold;
+    assign clk_inverted = ~clk;
 
-    assign share_c3 = ~clk & c3_enable;
+    // Fire the comparator in the low halves of B7..B0
+    assign comp_enable = bit_cycle;
+
+    sky130_fd_sc_hd__dlclkp_1 comp_gate (.CLK(clk_inverted), .GATE(comp_enable), .GCLK(comp_clk));
+
+    // Share the top plates in the high half of N
+    assign top_enable = state == LAST_BIT;
+
+    sky130_fd_sc_hd__dlclkp_1 top_gate (.CLK(clk), .GATE(top_enable), .GCLK(share_top));
+
+    // Share C2 with C3 in the low half of N, blocked in test mode
+    assign c3_enable = state == SHARE && !hold;
+
+    sky130_fd_sc_hd__dlclkp_1 c3_gate (.CLK(clk_inverted), .GATE(c3_enable), .GCLK(share_c3));
 
 endmodule

@@ -18,13 +18,23 @@ module sar_control_reset_tb;
 
     always #25 if (running) clk = ~clk;
 
+    // Note where each clock gate's latch has been open in reset
+    // The latches have no reset, so a gated phase may stay unknown until its latch has been open once with
+    // reset low: clk high for comp_clk and share_c3, clk low for share_top.
+    logic [2:0] gate_loaded = '0;
+
+    always @(posedge clk) if (rst_n === 1'b0 && clk === 1'b1) {gate_loaded[2], gate_loaded[0]} = 2'b11;
+    always @(negedge clk) if (rst_n === 1'b0 && clk === 1'b0) gate_loaded[1] = 1'b1;
+
     // Count every output bit that is x or z
     task automatic sample(input string where);
         logic [22:0] outputs;
+        logic [22:0] counted;
         integer      count;
         outputs = {samp, dac, comp_clk, share_top, share_c3, hold, code, valid, dec_out};
+        counted = {9'h1ff, gate_loaded, 11'h7ff};
         count = 0;
-        foreach (outputs[i]) if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) count++;
+        foreach (outputs[i]) if (counted[i] && outputs[i] !== 1'b0 && outputs[i] !== 1'b1) count++;
         if (count > 0) $display("FAIL at %0.1f ns: %0d unknown outputs %s", $realtime, count, where);
         unknown_outputs += count;
         checks++;

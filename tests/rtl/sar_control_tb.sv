@@ -93,6 +93,40 @@ module sar_control_tb;
                            model_pulses[0], model_pulses[1], model_pulses[2]));
     end
 
+    // Check that every gated pulse starts at its clock edge and lasts a whole half period
+    localparam realtime HALF_PERIOD = 25.0;
+    string   phase_names[3] = '{"comp_clk", "share_top", "share_c3"};
+    logic    clock_levels[3] = '{1'b0, 1'b1, 1'b0};
+    realtime pulse_starts[3];
+    integer  runt_pulses = 0;
+    integer  finished_in_reset[3] = '{0, 0, 0};
+
+    task automatic pulse_started(input integer phase);
+        pulse_starts[phase] = $realtime;
+        if (!checking) return;
+        if (clk !== clock_levels[phase])
+            fail($sformatf("%s rose with clk at %b", phase_names[phase], clk));
+        if (rst_n !== 1'b1) fail($sformatf("%s started a pulse in reset", phase_names[phase]));
+    endtask
+
+    task automatic pulse_ended(input integer phase);
+        realtime width;
+        if (!checking) return;
+        width = $realtime - pulse_starts[phase];
+        if (width < HALF_PERIOD - 0.001 || width > HALF_PERIOD + 0.001) begin
+            runt_pulses++;
+            fail($sformatf("%s pulse of %0.3f ns", phase_names[phase], width));
+        end
+        if (rst_n === 1'b0) finished_in_reset[phase]++;
+    endtask
+
+    always @(posedge comp_clk) pulse_started(0);
+    always @(posedge share_top) pulse_started(1);
+    always @(posedge share_c3) pulse_started(2);
+    always @(negedge comp_clk) pulse_ended(0);
+    always @(negedge share_top) pulse_ended(1);
+    always @(negedge share_c3) pulse_ended(2);
+
     // Draw decisions from a fixed-seed xorshift generator
     logic [31:0] generator = DECISION_SEED;
     logic        ideal_comparator = 1'b0;
@@ -160,10 +194,13 @@ module sar_control_tb;
 
     initial begin
         // Reset with the clock running and test mode asserted
+        // The gates' latches have no reset, so compare from the end of the first clock period in reset.
         #2;
         test_mode = 1'b1;
         rst_n = 1'b0;
-        checking = 1'b1;
+        @(posedge clk);
+        @(negedge clk);
+        #1 checking = 1'b1;
         run_frames(1);
 
         // Release in a low half and convert in noise-shaping mode
@@ -220,10 +257,15 @@ module sar_control_tb;
             fail($sformatf("only %0d noise-shaping and %0d test-mode frames", frames[0], frames[1]));
         if (shared_frames < 50) fail($sformatf("share_c3 pulsed in only %0d frames", shared_frames));
         if (mode_changes < 40) fail($sformatf("only %0d mode changes", mode_changes));
+        foreach (finished_in_reset[i])
+            if (finished_in_reset[i] < 1) fail($sformatf("no %s pulse was in progress at a reset", phase_names[i]));
 
         $display("compared the outputs %0d times over %0d noise-shaping and %0d test-mode frames",
                  comparisons, frames[0], frames[1]);
         $display("%0d mode changes, %0d resets in a frame", mode_changes, frame_resets);
+        $display("pulses finished in reset: comp_clk %0d, share_top %0d, share_c3 %0d",
+                 finished_in_reset[0], finished_in_reset[1], finished_in_reset[2]);
+        $display("runt pulses = %0d", runt_pulses);
         $display("failures = %0d", failures);
         $finish;
     end

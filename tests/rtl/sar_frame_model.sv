@@ -39,11 +39,21 @@ module sar_frame_model (
     task automatic clear();
         cycle = NONE;
         decisions = '0;
-        {samp, dac, comp_clk, share_top, share_c3, hold, code, valid, dec_out} = '0;
+        {samp, dac, hold, code, valid, dec_out} = '0;
     endtask
 
-    // Reset clears every output at once, and the first rising edge after it starts S
+    // Reset clears every registered output at once, and the first rising edge after it starts S
     always @(negedge rst_n) clear();
+
+    // End each gated phase at its own clock edge, in reset too
+    // A phase pulse in progress when reset falls runs to its normal end, and none starts in reset. Before the
+    // first such edge after power-up a phase is unknown.
+    always @(posedge clk) begin
+        comp_clk = 1'b0;
+        share_c3 = 1'b0;
+    end
+
+    always @(negedge clk) share_top = 1'b0;
 
     // Rising edge: register the decision, then start the next cycle
     always @(posedge clk) if (rst_n === 1'b1) begin
@@ -55,8 +65,6 @@ module sar_frame_model (
         cycle = (cycle == NONE || cycle == N) ? S : cycle + 1;
 
         hold = test_mode;
-        comp_clk = 1'b0;
-        share_c3 = 1'b0;
         samp = cycle == S;
         valid = cycle == N;
         share_top = cycle == N;
@@ -75,7 +83,6 @@ module sar_frame_model (
 
     // Falling edge: fire the comparator, or share C2 with C3 unless held
     always @(negedge clk) if (rst_n === 1'b1) begin
-        share_top = 1'b0;
         comp_clk = is_bit_cycle(cycle);
         share_c3 = cycle == N && !hold;
     end
