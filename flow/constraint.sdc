@@ -29,11 +29,11 @@ set_load 0.01 [get_ports {samp dac[*] hold comp_clk share_top share_c3}]
 
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [all_inputs]
 
-# Reset into the latches
-# Synthesis folds the latches' reset into their enables and data, so rst_n gates the clock there. In reset
-# every latch reads 0 and the frame counter idles, so a reset edge in either clock phase leaves 0 in the
-# latch, and the paths from rst_n into the latches are false. The flip-flops' recovery and removal checks stay.
-set reset_gates [get_pins -of_objects [get_nets rst_n] -filter "direction == input && lib_pin_name != RESET_B && lib_pin_name != SET_B"]
-if {[llength $reset_gates] > 0} {
-    set_false_path -from [get_ports rst_n] -through $reset_gates
+# Clock gates
+# comp_gate and c3_gate see ~clk, so the rising edge of clk that launches their enables opens their latches,
+# and the library checks their hold half a period later, at the closing edge. Check the hold at the opening
+# edge as well. OpenSTA pairs a data check with the edge one period earlier, so the multicycle moves it back.
+foreach gate {comp_gate c3_gate} {
+    set_data_check -fall_from [get_pins $gate/CLK] -to [get_pins $gate/GATE] -hold 0
+    set_multicycle_path -hold -1 -through [get_pins $gate/GATE] -rise_to [get_clocks clk]
 }

@@ -19,9 +19,20 @@ CORNERS = ("slow", "fast")
 DERATE = {"early": 0.95, "late": 1.05}
 GATING_SCRIPT = ROOT / "flow" / "gating.tcl"
 GATING_REPORT = "6_gating.rpt"
-ENABLE_LATCHES = ("comp_enable", "top_enable", "c3_enable")
-GATED_PHASES = ("comp_clk", "share_top", "share_c3")
-GATING_CHECKS = ("setup", "hold")
+GATE_MASTER = re.compile(r"sky130_fd_sc_hd__dlclkp_\d+")
+
+# Each gated phase, the clock gate that the RTL instantiates for it, and the sense of clk at its clock pin
+GATES = {"comp_clk": ("comp_gate", "inverted"),
+         "share_top": ("top_gate", "direct"),
+         "share_c3": ("c3_gate", "inverted")}
+
+# Checks on a gate's enable pin by path type and check line
+# The worst hold of an inverted gate must be the data check at the edge that opens its latch
+# (flow/constraint.sdc), because the library's own check at the closing edge is half a period looser.
+CHECK_LINES = {("max", "library setup time"): "setup",
+               ("min", "library hold time"): "hold",
+               ("min", "data check hold time"): "opening hold"}
+REQUIRED_CHECKS = {"direct": ("setup", "hold"), "inverted": ("setup", "opening hold")}
 
 # Slacks this large mean that OpenSTA found no constrained path
 UNCONSTRAINED_NS = 1e6
@@ -95,7 +106,7 @@ def read_slacks(work_dir):
         if abs(value) >= UNCONSTRAINED_NS:
             raise FlowError(f"{metrics} gives a {name} slack of {value} ns, so no path is constrained")
 
-    # Round to 0.1 ps, because a latch that borrows time reports its slack as a float zero
+    # Round to 0.1 ps, so that a float residue of a zero slack reads as zero
     setup, hold = (round(value, 4) + 0.0 for value in (setup, hold))
 
     # Check the metric against the printed report, which rounds to 10 ps
@@ -137,136 +148,159 @@ def read_liberty(work_dir):
     return liberty
 
 
-def report_field(block, label, path, where):
-    """Read the one number that a report line gives under label."""
-    lines = [line for line in block.splitlines() if label.search(line)]
-    if len(lines) != 1:
-        raise FlowError(f"{path} holds {len(lines)} lines of {label.pattern!r} in {where}, expected one")
-    match = re.fullmatch(r"\s*(?:-?\d+\.\d+\s+)?(-?\d+\.\d+)\s+" + label.pattern + r".*", lines[0])
-    if not match:
-        match = re.fullmatch(label.pattern + r"\s+(-?\d+\.\d+)\s*", lines[0])
-    if not match:
-        raise FlowError(f"{path} gives {lines[0].strip()!r} in {where}, which is not a number")
-    return float(match.group(1))
-
-
 def report_sections(text, path):
     """Split the gating report at the markers that flow/gating.tcl prints."""
-    if not re.search(r"^gating report done$", text, re.MULTILINE):
-        raise FlowError(f"{path} is incomplete, OpenSTA stopped before the end of flow/gating.tcl")
-    marker = re.compile(r"^(gating report corner (\S+)|borrow report corner (\S+) latch (\S+)|gating report done)$",
-                        re.MULTILINE)
-    matches = list(marker.finditer(text))
+    done = list(re.finditer(r"^gating report done$", text, re.MULTILINE))
+    if not done:
+        raise FlowError(f"{path} is incomplete, OpenROAD stopped before the end of flow/gating.tcl")
+    if len(done) > 1 or text[done[0].end():].strip():
+        raise FlowError(f"{path} holds text after its last section")
+    body = text[:done[0].start()]
+    marker = re.compile(r"^(?:(gating structure)|gating report corner (\S+) gate (\S+))$", re.MULTILINE)
+    matches = list(marker.finditer(body))
+    check_preamble(body[:matches[0].start()] if matches else body, path)
     sections = {}
-    for match, following in zip(matches, matches[1:]):
-        if match.group(2):
-            key = ("gating", match.group(2))
-        else:
-            key = ("borrow", match.group(3), match.group(4))
+    for match, end in zip(matches, [following.start() for following in matches[1:]] + [len(body)]):
+        key = ("structure",) if match.group(1) else ("checks", match.group(2), match.group(3))
         if key in sections:
             raise FlowError(f"{path} holds the section {' '.join(key)} twice")
-        sections[key] = text[match.end():following.start()]
+        sections[key] = body[match.end():end]
     return sections
 
 
-def path_blocks(section):
-    return [block for block in re.split(r"^(?=Startpoint: )", section, flags=re.MULTILINE)
-            if block.startswith("Startpoint: ")]
+# Lines that OpenROAD prints before the first section
+PREAMBLE_LINES = [re.compile(pattern) for pattern in (
+    r"OpenROAD \S+.*",
+    r"Features included \(\+\) or not \(-\):.*",
+    r"This program is licensed under .*",
+    r"Components of this program may be licensed under .*",
+    r"\[INFO [A-Z]+-\d+\] .*")]
 
 
-def block_line(block, pattern, path, where):
-    match = re.search(pattern, block, re.MULTILINE)
-    if not match:
-        raise FlowError(f"{path} has a path without {pattern!r} in {where}")
-    return match.group(1)
+def check_preamble(text, path):
+    for line in text.splitlines():
+        if line.strip() and not any(pattern.fullmatch(line) for pattern in PREAMBLE_LINES):
+            raise FlowError(f"{path} holds {line.strip()!r} before its first section, which is not parsed")
 
 
-def read_gating_checks(sections, path):
-    """Take the worst slack of each clock gating check by corner and latch."""
-    setup_label = re.compile(r"clock gating setup time")
-    hold_label = re.compile(r"clock gating hold time")
-    slack_label = re.compile(r"slack \((?:MET|VIOLATED)\)")
+def read_structure(sections, path):
+    """Check that the routed block holds exactly the three clock gates, each on its phase."""
+    section = sections.get(("structure",))
+    if section is None:
+        raise FlowError(f"{path} has no section for the gating structure")
+    count = None
+    found = {}
+    for line in section.splitlines():
+        if not line.strip():
+            continue
+        match = re.fullmatch(r"gate cells (\d+)", line)
+        if match and count is None:
+            count = int(match.group(1))
+            continue
+        match = re.fullmatch(r"gate (\S+) cell (\S+) master (\S+) clock (direct|inverted)", line)
+        if not match or match.group(1) in found:
+            raise FlowError(f"{path} holds {line.strip()!r} in the gating structure, which is not parsed")
+        found[match.group(1)] = match.group(2, 3, 4)
+    if count != len(GATES):
+        raise FlowError(f"{path} counts {count} clock gate cells in the routed block, expected {len(GATES)}")
+    for phase, (cell, sense) in GATES.items():
+        if phase not in found:
+            raise FlowError(f"{path} does not trace {phase} to its clock gate")
+        traced_cell, master, traced_sense = found[phase]
+        if traced_cell != cell or not GATE_MASTER.fullmatch(master) or traced_sense != sense:
+            raise FlowError(f"{path} traces {phase} to {traced_cell} ({master}) on {traced_sense} clk, "
+                            f"expected {cell} (sky130_fd_sc_hd__dlclkp) on {sense} clk")
+    if set(found) != set(GATES):
+        raise FlowError(f"{path} traces the phases {sorted(found)}, expected {sorted(GATES)}")
+
+
+# Lines of an OpenSTA path report
+PATH_LINES = [re.compile(pattern) for pattern in (
+    r"Startpoint: \S+( \(.*\))?",
+    r"Endpoint: \S+( \(.*\))?",
+    r"\s+\(.*\)",
+    r"Path Group: .+",
+    r"Path Type: (max|min)",
+    r"Corner: \S+",
+    r"\s+Delay\s+Time\s+Description",
+    r"-+",
+    r"\s*(-?\d+\.\d+\s+)?-?\d+\.\d+\s+\S.*")]
+
+
+def path_blocks(section, path, where):
+    """Split a section into path reports, and fail on any line that is not part of one."""
+    blocks = re.split(r"^(?=Startpoint: )", section, flags=re.MULTILINE)
+    if blocks[0].strip():
+        raise FlowError(f"{path} holds {blocks[0].strip().splitlines()[0]!r} in {where}, which is not parsed")
+    for block in blocks[1:]:
+        for line in block.splitlines():
+            if line.strip() and not any(pattern.fullmatch(line) for pattern in PATH_LINES):
+                raise FlowError(f"{path} holds {line.strip()!r} in {where}, which is not parsed")
+    return blocks[1:]
+
+
+def block_line(block, pattern, path, where, name=None):
+    matches = re.findall(pattern, block, re.MULTILINE)
+    if len(matches) != 1:
+        raise FlowError(f"{path} has a path with {len(matches)} lines of {name or repr(pattern)} in {where}, "
+                        f"expected one")
+    return matches[0]
+
+
+def block_value(block, label, path, where, name):
+    """Read the time that a path report gives on the line that ends in label."""
+    return float(block_line(block, rf"^\s*(?:-?\d+\.\d+\s+)?(-?\d+\.\d+)\s+{label}$", path, where, name))
+
+
+def read_gate_checks(sections, path):
+    """Take the worst slack of each check on each gate's enable pin by corner."""
     worst = {}
     for corner in CORNERS:
-        where = f"the gating checks of the {corner} corner"
-        section = sections.get(("gating", corner))
-        if section is None:
-            raise FlowError(f"{path} has no section for {where}")
-        for block in path_blocks(section):
-            start = block_line(block, r"^Startpoint: (\S+)", path, where)
-            latch = start.split("$")[0]
-            if latch not in ENABLE_LATCHES:
-                raise FlowError(f"{path} holds a gating check from {start} in {where}, not from an enable latch")
-            if block_line(block, r"^Path Group: (.+)$", path, where) != "gated clock":
-                raise FlowError(f"{path} holds a path from {start} outside the gated clock group in {where}")
-            if block_line(block, r"^Corner: (\S+)$", path, where) != corner:
-                raise FlowError(f"{path} holds a path of another corner in {where}")
-            kinds = [kind for kind, label in (("setup", setup_label), ("hold", hold_label))
-                     if label.search(block)]
-            if len(kinds) != 1:
-                raise FlowError(f"{path} holds a path from {start} in {where} that is not one clock gating check")
-            kind = kinds[0]
-            label = setup_label if kind == "setup" else hold_label
-            report_field(block, label, path, where)
-            slack = report_field(block, slack_label, path, where)
-            key = (corner, latch, kind)
-            worst[key] = min(worst.get(key, slack), slack)
-    for corner in CORNERS:
-        for latch in ENABLE_LATCHES:
-            for kind in GATING_CHECKS:
-                if (corner, latch, kind) not in worst:
-                    raise FlowError(f"{path} shows no clock gating {kind} check on {latch} at the {corner} corner, "
-                                    f"so OpenSTA did not make it")
-    return worst
-
-
-def read_borrowing(sections, path):
-    """Take each enable latch's path with the least borrowing headroom by corner."""
-    actual_label = re.compile(r"actual time borrow")
-    limit_label = re.compile(r"max time borrow")
-    borrowing = {}
-    for corner in CORNERS:
-        for latch in ENABLE_LATCHES:
-            where = f"the paths into {latch} at the {corner} corner"
-            section = sections.get(("borrow", corner, latch))
+        for phase, (cell, sense) in GATES.items():
+            where = f"the checks on {cell} at the {corner} corner"
+            section = sections.get(("checks", corner, phase))
             if section is None:
                 raise FlowError(f"{path} has no section for {where}")
-            blocks = path_blocks(section)
-            if not blocks:
-                raise FlowError(f"{path} shows no path into {latch} at the {corner} corner")
-            for block in blocks:
+            for block in path_blocks(section, path, where):
                 end = block_line(block, r"^Endpoint: (\S+)", path, where)
-                if end.split("$")[0] != latch:
+                if end != cell:
                     raise FlowError(f"{path} holds a path into {end} in {where}")
                 if block_line(block, r"^Corner: (\S+)$", path, where) != corner:
                     raise FlowError(f"{path} holds a path of another corner in {where}")
-                actual = report_field(block, actual_label, path, where)
-                limit = report_field(block, limit_label, path, where)
-                if actual < 0 or limit <= 0:
-                    raise FlowError(f"{path} gives a borrow of {actual} ns against {limit} ns in {where}")
-                found = borrowing.get((corner, latch))
-                if found is None or limit - actual < found[1] - found[0]:
-                    borrowing[(corner, latch)] = (actual, limit)
-    return borrowing
+                path_type = block_line(block, r"^Path Type: (\S+)$", path, where)
+                lines = [line for (kind, line) in CHECK_LINES if kind == path_type and re.search(
+                    rf"^\s*-?\d+\.\d+\s+-?\d+\.\d+\s+{line}$", block, re.MULTILINE)]
+                if len(lines) != 1:
+                    raise FlowError(f"{path} holds a {path_type} path in {where} that is not one known check")
+                check = CHECK_LINES[(path_type, lines[0])]
+                block_value(block, lines[0], path, where, lines[0])
+                slack = block_value(block, r"slack \((?:MET|VIOLATED)\)", path, where, "slack")
+                key = (corner, phase, check)
+                worst[key] = min(worst.get(key, slack), slack)
+            for check in REQUIRED_CHECKS[sense]:
+                if (corner, phase, check) not in worst:
+                    raise FlowError(f"{path} shows no {check} check on {cell} at the {corner} corner, "
+                                    f"so OpenSTA did not make it")
+    return worst
 
 
 def read_gating(work_dir):
     path = work_dir / "reports" / STEPS / GATING_REPORT
     sections = report_sections(read_text(path), path)
-    return read_gating_checks(sections, path), read_borrowing(sections, path)
+    read_structure(sections, path)
+    return read_gate_checks(sections, path)
 
 
-def gating_figures(checks, borrowing):
-    figures = {"gating_setup_slack_ns": min(slack for (_, _, kind), slack in checks.items() if kind == "setup"),
-               "gating_hold_slack_ns": min(slack for (_, _, kind), slack in checks.items() if kind == "hold")}
-    for latch in ENABLE_LATCHES:
+def gating_figures(checks):
+    """Give each gate's setup and its worst hold, which for an inverted gate is at the opening edge."""
+    figures = {"gating_setup_slack_ns": min(slack for (_, _, check), slack in checks.items() if check == "setup"),
+               "gating_hold_slack_ns": min(slack for (_, _, check), slack in checks.items() if check != "setup")}
+    for phase in GATES:
         for corner in CORNERS:
-            for kind in GATING_CHECKS:
-                figures[f"{latch}_gating_{kind}_{corner}_ns"] = checks[(corner, latch, kind)]
-        for corner in CORNERS:
-            actual, limit = borrowing[(corner, latch)]
-            figures[f"{latch}_borrow_{corner}_ns"] = actual
-            figures[f"{latch}_max_borrow_{corner}_ns"] = limit
+            figures[f"{phase}_gating_setup_{corner}_ns"] = checks[(corner, phase, "setup")]
+            figures[f"{phase}_gating_hold_{corner}_ns"] = min(
+                slack for (where, gate, check), slack in checks.items()
+                if where == corner and gate == phase and check != "setup")
     return figures
 
 
@@ -278,7 +312,13 @@ def read_figures(work_dir):
                "route_violations": errors + antenna,
                "drc_errors": errors, "antenna_nets": antenna}
     check_derate(work_dir / "results" / STEPS / "6_final.sdc")
-    figures.update(gating_figures(*read_gating(work_dir)))
+    figures.update(gating_figures(read_gating(work_dir)))
+
+    # Check that the flow's own worst slacks cover the gates' checks
+    for kind in ("setup", "hold"):
+        if figures[f"{kind}_slack_ns"] > figures[f"gating_{kind}_slack_ns"] + 0.0005:
+            raise FlowError(f"the flow's worst {kind} slack of {figures[f'{kind}_slack_ns']} ns is above the gates' "
+                            f"{figures[f'gating_{kind}_slack_ns']} ns, so its final report missed their checks")
     return figures
 
 
@@ -330,9 +370,8 @@ def run_gating_report(work_dir):
     environment = dict(os.environ,
                        GATING_RESULTS=str(results),
                        GATING_LIBERTY=" ".join(f"{corner} {liberty[corner]}" for corner in CORNERS),
-                       GATING_LATCHES=" ".join(ENABLE_LATCHES),
-                       GATING_PHASES=" ".join(GATED_PHASES))
-    print(f"flow: reporting the clock gating checks and latch borrowing in {report.name}", flush=True)
+                       GATING_GATES=" ".join(GATES))
+    print(f"flow: tracing the clock gates and reporting the checks on their enables in {report.name}", flush=True)
 
     # Remove an old report first, so that a failed run leaves none to read
     report.unlink(missing_ok=True)
@@ -347,16 +386,15 @@ def run_gating_report(work_dir):
 
 
 def print_gating(figures):
-    print("flow: clock gating checks are OpenSTA's own (path group gated clock), with a probe register "
-          "on each gated phase's port net", flush=True)
-    print("flow: active-low gates (comp_clk, share_c3) get their hold check against the clock rise one "
-          "period before the enable's launch, as OpenSTA counts cycles", flush=True)
-    for latch in ENABLE_LATCHES:
+    print("flow: each phase comes from its own sky130_fd_sc_hd__dlclkp cell, traced from its port", flush=True)
+    print("flow: the checks on the gates' enables include rst_n through the flip-flops' set and reset", flush=True)
+    print("flow: the hold of comp_clk and share_c3 is taken at the rising edge of clk, which opens their "
+          "latches, and that of share_top at the same edge, which closes its latch", flush=True)
+    for phase, (cell, sense) in GATES.items():
         for corner in CORNERS:
-            print(f"flow: {latch} at {corner}: gating setup {figures[f'{latch}_gating_setup_{corner}_ns']:.3f} ns, "
-                  f"hold {figures[f'{latch}_gating_hold_{corner}_ns']:.3f} ns, borrows "
-                  f"{figures[f'{latch}_borrow_{corner}_ns']:.3f} of {figures[f'{latch}_max_borrow_{corner}_ns']:.3f} ns",
-                  flush=True)
+            print(f"flow: {phase} ({cell}, {sense} clk) at {corner}: setup "
+                  f"{figures[f'{phase}_gating_setup_{corner}_ns']:.3f} ns, hold "
+                  f"{figures[f'{phase}_gating_hold_{corner}_ns']:.3f} ns", flush=True)
 
 
 def main():
@@ -381,7 +419,7 @@ def main():
     print(f"route_violations = {figures['route_violations']}")
     print_gating(figures)
     for name, value in figures.items():
-        if "gating" in name or "borrow" in name:
+        if "gating" in name:
             print(f"{name} = {value:.6g}")
     return 0
 

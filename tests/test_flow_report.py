@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from flow.run import CORNERS, ENABLE_LATCHES, STEPS, FlowError, read_figures
+from flow.run import CORNERS, GATES, REQUIRED_CHECKS, STEPS, FlowError, read_figures
 
 REPORT_LOG = """\
 read_liberty -corner slow /pdk/sky130_fd_sc_hd__ss_n40C_1v60.lib
@@ -20,10 +20,10 @@ set_timing_derate -early 0.9500
 set_timing_derate -late 1.0500
 """
 
-GATING_BLOCK = """\
-Startpoint: {latch}$_DLATCH_P_ (positive level-sensitive latch clocked by clk)
-Endpoint: _106_ (falling clock gating-check end-point clocked by clk)
-Path Group: gated clock
+GATE_BLOCK = """\
+Startpoint: state[3]$_DFF_PN1_ (rising edge-triggered flip-flop clocked by clk)
+Endpoint: {cell} (rising clock gating-check end-point clocked by {clock})
+Path Group: clk
 Path Type: {path_type}
 Corner: {corner}
 
@@ -31,63 +31,51 @@ Corner: {corner}
 -------------------------------------------------------------
    0.0000    0.0000   clock clk (rise edge)
    1.1914    1.1914   clock network delay (propagated)
-   0.0001    4.9100 ^ _106_/B_N (sky130_fd_sc_hd__nor2b_1)
-             4.9100   data arrival time
+   0.0000    1.1914 ^ state[3]$_DFF_PN1_/CLK (sky130_fd_sc_hd__dfstp_2)
+   0.5000    1.6914 v state[3]$_DFF_PN1_/Q (sky130_fd_sc_hd__dfstp_2)
+   0.0001    1.6915 v {cell}/GATE (sky130_fd_sc_hd__dlclkp_1)
+             1.6915   data arrival time
 
-   0.0000   27.1694   clock gating {kind} time
-            27.1694   data required time
+  25.0000   25.0000   clock clk' (rise edge)
+   1.2000   26.2000   clock network delay (propagated)
+   0.0000   26.2000   clock reconvergence pessimism
+            26.2000 ^ {cell}/CLK (sky130_fd_sc_hd__dlclkp_1)
+  -0.3500   25.8500   {check_line}
+            25.8500   data required time
+-------------------------------------------------------------
+            25.8500   data required time
+            -1.6915   data arrival time
 -------------------------------------------------------------
             {slack}   slack ({verdict})
 
 """
 
-BORROW_BLOCK = """\
-Startpoint: state[1]$_DFF_PN1_ (rising edge-triggered flip-flop clocked by clk)
-Endpoint: {latch}$_DLATCH_P_ (positive level-sensitive latch clocked by clk)
-Path Group: clk
-Path Type: max
-Corner: {corner}
+CHECKS = {"setup": ("max", "library setup time"), "hold": ("min", "library hold time"),
+          "opening hold": ("min", "data check hold time")}
 
-    Delay      Time   Description
--------------------------------------------------------------
-   3.0625    4.0500   time borrowed from endpoint
-             4.0500   data required time
--------------------------------------------------------------
-             0.0000   slack (MET)
+# Two paths for each check, the worse one second
+GATE_SLACKS = {"setup": (24.5, 22.25), "hold": (1.5, 0.75), "opening hold": (0.625, 0.5)}
 
-Time Borrowing Information
---------------------------------------------
-clk nominal pulse width                25.0000
-library setup time                     -0.4900
---------------------------------------------
-max time borrow                        {limit}
---------------------------------------------
-actual time borrow                      {actual}
---------------------------------------------
-
-"""
-
-# Two gating paths for each check and two borrowing paths for each latch, the worse one second
-GATING_SLACKS = {"setup": (22.5, 22.25), "hold": (49.5, -0.75)}
-BORROWS = ((1.5, 24.5), (3.0625, 24.75))
+STRUCTURE = ["gate cells 3"] + [f"gate {phase} cell {cell} master sky130_fd_sc_hd__dlclkp_1 clock {sense}"
+                                for phase, (cell, sense) in GATES.items()]
 
 
-def gating_report(slacks=GATING_SLACKS, borrows=BORROWS, corners=CORNERS, latches=ENABLE_LATCHES, done=True):
+def gating_report(slacks=GATE_SLACKS, corners=CORNERS, phases=tuple(GATES), structure=STRUCTURE, done=True):
     """Write the report of flow/gating.tcl with chosen values."""
-    text = "OpenROAD 26Q2\n"
+    text = "OpenROAD 26Q2\n[INFO ODB-0227] LEF file: sky130hd.tlef\ngating structure\n"
+    text += "".join(line + "\n" for line in structure)
     for corner in corners:
-        text += f"gating report corner {corner}\n"
-        for kind, path_type in (("setup", "max"), ("hold", "min")):
-            for latch in latches:
-                for slack in slacks[kind]:
+        for phase in phases:
+            cell, sense = GATES[phase]
+            text += f"gating report corner {corner} gate {phase}\n"
+            for check, (path_type, check_line) in CHECKS.items():
+                if check not in REQUIRED_CHECKS[sense]:
+                    continue
+                clock = "clk" if sense == "direct" else "clk'"
+                for slack in slacks[check]:
                     verdict = "MET" if slack >= 0 else "VIOLATED"
-                    text += GATING_BLOCK.format(latch=latch, corner=corner, kind=kind, path_type=path_type,
-                                                slack=f"{slack:.4f}", verdict=verdict)
-        for latch in ENABLE_LATCHES:
-            text += f"borrow report corner {corner} latch {latch}\n"
-            for actual, limit in borrows:
-                text += BORROW_BLOCK.format(latch=latch, corner=corner, actual=f"{actual:.4f}",
-                                            limit=f"{limit:.4f}")
+                    text += GATE_BLOCK.format(cell=cell, clock=clock, path_type=path_type, corner=corner,
+                                              check_line=check_line, slack=f"{slack:.4f}", verdict=verdict)
     return text + ("gating report done\n" if done else "")
 
 
@@ -206,56 +194,99 @@ def test_a_rounding_residue_reads_as_zero_and_a_real_miss_does_not(tmp_path):
 def test_gating_figures_take_the_worst_path(tmp_path):
     figures = read_figures(make_run(tmp_path))
     assert figures["gating_setup_slack_ns"] == pytest.approx(22.25)
-    assert figures["gating_hold_slack_ns"] == pytest.approx(-0.75)
-    for latch in ENABLE_LATCHES:
+    assert figures["gating_hold_slack_ns"] == pytest.approx(0.5)
+    for phase, (_, sense) in GATES.items():
         for corner in CORNERS:
-            assert figures[f"{latch}_gating_setup_{corner}_ns"] == pytest.approx(22.25)
-            assert figures[f"{latch}_gating_hold_{corner}_ns"] == pytest.approx(-0.75)
-            assert figures[f"{latch}_borrow_{corner}_ns"] == pytest.approx(3.0625)
-            assert figures[f"{latch}_max_borrow_{corner}_ns"] == pytest.approx(24.75)
+            assert figures[f"{phase}_gating_setup_{corner}_ns"] == pytest.approx(22.25)
+            hold = 0.5 if sense == "inverted" else 0.75
+            assert figures[f"{phase}_gating_hold_{corner}_ns"] == pytest.approx(hold)
 
 
 def test_gating_figures_do_not_depend_on_the_order(tmp_path):
-    slacks = {kind: tuple(reversed(values)) for kind, values in GATING_SLACKS.items()}
-    report = gating_report(slacks=slacks, borrows=tuple(reversed(BORROWS)))
-    figures = read_figures(make_run(tmp_path, gating=report))
-    assert figures["gating_setup_slack_ns"] == pytest.approx(22.25)
-    assert figures["gating_hold_slack_ns"] == pytest.approx(-0.75)
-    assert figures["c3_enable_borrow_fast_ns"] == pytest.approx(3.0625)
-    assert figures["c3_enable_max_borrow_fast_ns"] == pytest.approx(24.75)
+    slacks = {check: tuple(reversed(values)) for check, values in GATE_SLACKS.items()}
+    figures = read_figures(make_run(tmp_path, gating=gating_report(slacks=slacks)))
+    assert figures["share_c3_gating_setup_fast_ns"] == pytest.approx(22.25)
+    assert figures["share_c3_gating_hold_fast_ns"] == pytest.approx(0.5)
+    assert figures["share_top_gating_hold_fast_ns"] == pytest.approx(0.75)
 
 
-def test_the_least_borrowing_headroom_is_taken(tmp_path):
-    report = gating_report(borrows=((3.0, 25.0), (2.0, 23.0)))
-    figures = read_figures(make_run(tmp_path, gating=report))
-    assert (figures["comp_enable_borrow_slow_ns"], figures["comp_enable_max_borrow_slow_ns"]) == (2.0, 23.0)
+def test_a_missed_gating_check_keeps_its_sign(tmp_path):
+    slacks = dict(GATE_SLACKS, **{"opening hold": (1.5, -0.25)})
+    figures = read_figures(make_run(tmp_path, hold=-0.25, gating=gating_report(slacks=slacks)))
+    assert figures["share_top_gating_hold_slow_ns"] == pytest.approx(0.75)
+    assert figures["comp_clk_gating_hold_slow_ns"] == pytest.approx(-0.25)
+    assert figures["gating_hold_slack_ns"] == pytest.approx(-0.25)
+
+
+# Figures of the report of a flow run, as printed there
+KNOWN_FIGURES = {"comp_clk_gating_setup_slow_ns": 12.6501, "comp_clk_gating_hold_slow_ns": 1.0164,
+                 "comp_clk_gating_setup_fast_ns": 14.2476, "comp_clk_gating_hold_fast_ns": 0.2030,
+                 "share_top_gating_setup_slow_ns": 36.3485, "share_top_gating_hold_slow_ns": 2.0982,
+                 "share_top_gating_setup_fast_ns": 38.7554, "share_top_gating_hold_fast_ns": 0.5138,
+                 "share_c3_gating_setup_slow_ns": 11.8884, "share_c3_gating_hold_slow_ns": 1.1801,
+                 "share_c3_gating_setup_fast_ns": 13.9773, "share_c3_gating_hold_fast_ns": 0.2566,
+                 "gating_setup_slack_ns": 11.8884, "gating_hold_slack_ns": 0.2030}
+
+
+@pytest.mark.parametrize("setup, hold", [(22.5, 0.11), (1.25, 0.75)])
+def test_flow_slacks_that_miss_the_gates_fail(tmp_path, setup, hold):
+    with pytest.raises(FlowError, match="missed their checks"):
+        read_figures(make_run(tmp_path, setup=setup, hold=hold))
 
 
 def test_a_known_report_reads_as_printed(tmp_path):
     report = (Path(__file__).parent / "cases" / "gating_report.txt").read_text()
     figures = read_figures(make_run(tmp_path, gating=report))
-    assert figures["top_enable_gating_hold_slow_ns"] == pytest.approx(-0.696)
-    assert figures["top_enable_gating_hold_fast_ns"] == pytest.approx(-0.34)
-    assert figures["c3_enable_gating_setup_slow_ns"] == pytest.approx(22.2626)
-    assert figures["comp_enable_gating_hold_slow_ns"] == pytest.approx(49.4474)
-    assert figures["comp_enable_borrow_slow_ns"] == pytest.approx(3.0625)
-    assert figures["comp_enable_max_borrow_slow_ns"] == pytest.approx(24.7301)
-    assert figures["top_enable_borrow_fast_ns"] == 0.0
-    assert figures["gating_hold_slack_ns"] == pytest.approx(-0.696)
+    for name, value in KNOWN_FIGURES.items():
+        assert figures[name] == pytest.approx(value), name
+
+
+def structure_with(old, new):
+    return [line.replace(old, new) for line in STRUCTURE]
+
+
+def insert_after(text, anchor, line):
+    assert anchor in text
+    return text.replace(anchor, anchor + line, 1)
 
 
 @pytest.mark.parametrize("report, message", [
     (gating_report(done=False), "incomplete"),
-    (gating_report(corners=("slow",)), "fast corner"),
-    (gating_report(latches=("comp_enable", "c3_enable")), "no clock gating setup check on top_enable"),
-    (gating_report(slacks={"setup": (22.5,), "hold": ()}), "no clock gating hold check"),
-    (gating_report(borrows=()), "no path into comp_enable"),
-    (gating_report().replace("22.2500   slack", "22.2x00   slack", 1), "not a number"),
-    (gating_report().replace("actual time borrow                      3.0625",
-                             "actual time borrow                      n/a", 1), "not a number"),
-    (gating_report().replace("Startpoint: c3_enable$", "Startpoint: state[0]$", 1), "not from an enable latch"),
+    (gating_report(corners=("slow",)), "no section for the checks on comp_gate at the fast corner"),
+    (gating_report(phases=("comp_clk", "share_c3")), "no section for the checks on top_gate"),
+    (gating_report(slacks=dict(GATE_SLACKS, hold=())), "no hold check on top_gate"),
+    (gating_report(slacks=dict(GATE_SLACKS, setup=())), "no setup check on comp_gate"),
+    (gating_report(slacks=dict(GATE_SLACKS, **{"opening hold": ()})), "no opening hold check on comp_gate"),
+    (gating_report().replace("22.2500   slack", "22.2x00   slack", 1), "not parsed"),
+    (gating_report().replace("   slack (MET)", "   slack (met)", 1), "0 lines of slack"),
+    (gating_report().replace("Endpoint: c3_gate ", "Endpoint: top_gate ", 1), "path into top_gate"),
     (gating_report().replace("Corner: fast", "Corner: slow", 1), "another corner"),
-    (gating_report().replace("clock gating setup time", "library setup time", 1), "not one clock gating check"),
+    (gating_report().replace("library setup time", "library recovery time", 1), "not one known check"),
+    (gating_report().replace("library hold time", "library setup time", 1), "not one known check"),
+    (gating_report().replace("data check hold time", "data check setup time", 1), "not one known check"),
+    (gating_report().replace("data check hold time", "library hold time"), "no opening hold check on comp_gate"),
+    (insert_after(gating_report(), "data arrival time\n", "Warning: a line that no pattern reads\n"),
+     "not parsed"),
+    (insert_after(gating_report(), "gating report corner slow gate share_top\n", "No paths found.\n"),
+     "not parsed"),
+    (gating_report().replace("OpenROAD 26Q2", "OpenROAD 26Q2\nError: gating.tcl, 12 no port", 1),
+     "before its first section"),
+    (gating_report() + "gating report corner slow gate comp_clk\n", "after its last section"),
+    (gating_report().replace("gating report done", "gating structure\ngating report done"), "twice"),
+    (gating_report(structure=structure_with("cells 3", "cells 4")), "counts 4 clock gate cells"),
+    (gating_report(structure=STRUCTURE[1:]), "counts None clock gate cells"),
+    (gating_report(structure=STRUCTURE[:2]), "does not trace share_top"),
+    (gating_report(structure=structure_with("cell top_gate", "cell _105_")), "traces share_top to _105_"),
+    (gating_report(structure=structure_with("dlclkp_1 clock direct", "and2_1 clock direct")),
+     "traces share_top to top_gate"),
+    (gating_report(structure=structure_with("comp_gate master sky130_fd_sc_hd__dlclkp_1 clock inverted",
+                                            "comp_gate master sky130_fd_sc_hd__dlclkp_1 clock direct")),
+     "on direct clk"),
+    (gating_report(structure=STRUCTURE + ["gate dac cell dac_gate master sky130_fd_sc_hd__dlclkp_1 clock direct"]),
+     "traces the phases"),
+    (gating_report(structure=STRUCTURE + ["gate comp_clk cell comp_gate master x clock inverted"]), "not parsed"),
+    (gating_report().replace("gating structure\n", ""), "'gate cells 3' before its first section"),
+    (gating_report().split("gating report corner")[0] + "gating report done\n", "no section for the checks"),
     ("", "incomplete"),
     ("gating report done\n", "no section")])
 def test_a_garbled_or_short_gating_report_fails(tmp_path, report, message):
