@@ -40,7 +40,7 @@ Colshape is an 8-bit fully passive noise-shaping SAR ADC for SKY130, made for on
 | vddd | supply | 1.71 to 1.89 V | Logic and the switch drivers of the CDAC and the integrator |
 | vss | ground | 0 V | Common ground |
 | clk | in | 20 MHz | Conversion clock, ten cycles per sample |
-| rst_n | in | active low | Asynchronous reset |
+| rst_n | in | active low | Asynchronous reset, held low for at least one clock period with clk running |
 | test_mode | in | 0 or 1 | 1 holds the integrator in reset, so the loop is a plain SAR |
 | code[7:0] | out | offset binary | Result of the last sample, zero input on the 127/128 threshold |
 | valid | out | one cycle high | Marks a new code, once per sample |
@@ -105,9 +105,9 @@ Every row is judged on one bench, at the corners and mismatch samples that the l
 | ns_dc | colshape | Whole converter in noise-shaping mode, DC at -1 dBFS of each sign, 8-sample averages after three warm-up samples, at reltol 1e-5 | ns_function | tt, ss_cold, ff_hot | 12.2 to 14.1 |
 | ns_sine | colshape | Whole converter in noise-shaping mode, a 25 kHz sine at -1 dBFS over 40 samples, and the analog power | ns_function_typical, analog_power, analog_power_stretch | tt | 14.2 |
 | agreement | colshape | The ns_sine run against the model with its noise off on the same sampled inputs, with a, g and the weights from the integrator and cdac decks | model_agreement | tt | 15.4 |
-| logic | colshape | Self-checking RTL bench of sar_control against its frame model in Icarus | logic_bench | one run | under 0.1 |
+| logic | colshape | Self-checking RTL bench of sar_control against its frame model in Icarus, with the kit's functional model of the clock gate, including resets in every half cycle of the frame | logic_bench | one run | under 0.1 |
 | logic_reset | colshape | Outputs left unknown after reset in Icarus | logic_reset | one run | under 0.1 |
-| flow | colshape | sar_control through the stock OpenROAD flow, slacks at the slow and fast Liberty corners with a 5% derate, routing violations, and the clock-gating checks | logic_setup_slack, logic_hold_slack, logic_route | one run | 1.9 |
+| flow | colshape | sar_control through the stock OpenROAD flow, slacks at the slow and fast Liberty corners with a 5% derate, routing violations, and the setup and hold margin of each clock gate's enable | logic_setup_slack, logic_hold_slack, logic_route | one run | 1.9 |
 | decision | nscore | The same decision on the extracted core alone, its outputs loaded by the SR latch's input capacitance | decision_time | tt, ss_cold, ff_hot | 0.2 to 0.3 |
 
 The planted faults rerun their rows in a copy of the tree: the bridge left at its ideal 16/15 C0 (lsb_array_weight), the integrator pair wired with the wrong polarity (integrator_gain), share_c3 left unblocked in test mode (logic_bench), and, in nscore's own configuration, an integrator-pair finger whose gate is on the main input (lvs). signoff gives each fault of a configuration the cores divided by the number of its faults, so the polarity fault's 15 integrator runs go two at a time, and took 537 s of the run's 1616 s. signoff starts the runs in the order of the locked rows, so the three converter decks and the agreement bench start first, and the flow, whose row stands last, ran alone for the last 1.6 minutes of the spec phase.

@@ -22,7 +22,7 @@ Every figure below names its source and its run.
 | vddd | supply | 1.71 to 1.89 V | Logic and the switch drivers of the CDAC and the integrator |
 | vss | ground | 0 V | Common ground |
 | clk | in | 20 MHz | Conversion clock, ten cycles per sample |
-| rst_n | in | active low | Asynchronous reset |
+| rst_n | in | active low | Asynchronous reset, held low for at least one clock period with clk running |
 | test_mode | in | 0 or 1 | 1 holds the integrator in reset, so the loop is a plain SAR |
 | code[7:0] | out | offset binary | Result of the last sample, zero input on the 127/128 threshold |
 | valid | out | one cycle high | Marks a new code, once per sample |
@@ -133,27 +133,26 @@ The drawn core holds the comparator, whose main pair and integrator pair share o
 
 ## Logic
 
-sar_control runs through the stock OpenROAD flow on sky130hd (flow/), timed at the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5% derate. In the CI run the worst setup slack was 0 ns and the worst hold slack 0.109 ns, with 0 violations after detailed routing. The setup figure is 0 because two latches (comp_enable and c3_enable) take their data while open, and OpenSTA reports the time they borrow as zero slack. The logic bench compares sar_control with a separate model of the frame, cycle by cycle, and found 0 failures.
+sar_control runs through the stock OpenROAD flow on sky130hd (flow/), timed at the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5% derate. In the CI run the worst setup slack was 2.32 ns and the worst hold slack 0.093 ns, with 0 violations after detailed routing. The logic bench compares sar_control with a separate model of the frame, cycle by cycle, and found 0 failures.
 
-The three gated phases are intended clock gating. Each comes from an enable latch (sky130_fd_sc_hd__dlxtp_1) that is transparent while its gate is closed, followed by a gate with clk and an output buffer to the port.
+The three gated phases come from the kit's integrated clock gate, sky130_fd_sc_hd__dlclkp_1. Its enable latch and its AND share one clock pin, so clock skew cannot cut or stretch a phase. The RTL instantiates the cell by name, and the logic benches and the converter benches (through d_cosim) simulate the kit's own functional model of it. The flow bench fails unless the routed netlist holds exactly these three cells, each driving its phase port through buffers only, with its clock pin on clk direct or inverted as below.
 
-| Phase | Enable latch | Latch open while | Gate | Phase high while |
+| Phase | Cell | Enable | Clock at the cell | Phase high while |
 |---|---|---|---|---|
-| comp_clk | comp_enable | clk high | nor2b (~clk & comp_enable) | clk low |
-| share_top | top_enable | clk low | and2 (clk & top_enable) | clk high |
-| share_c3 | c3_enable | clk high | nor2b (~clk & c3_enable) | clk low |
+| comp_clk | comp_gate | B7 to B0 (bit_cycle) | clk inverted | clk low |
+| share_top | top_gate | B0 (state is LAST_BIT) | clk | clk high |
+| share_c3 | c3_gate | N, not in test mode | clk inverted | clk low |
 
-The flow bench prints OpenSTA's own clock gating checks, the setup and hold of each enable against clk at its gate, at both corners. OpenSTA makes such a check only where a register clock pin lies downstream of the gate, and these phases leave through ports, so the report script clocks a probe flip-flop from each phase's port net in memory. The probe loads only the port net, behind the output buffer, so no arrival at a gate changes. The bench also prints the time that each enable latch borrows against the most it may borrow, which the 0 ns setup slack hides. A run of the flow bench gave these figures, in ns.
+The flow bench prints the setup and hold margin of each cell's GATE pin at both corners. For top_gate the enable is launched on the edge that closes its latch, so the library's own check is the margin. For comp_gate and c3_gate the rising edge of clk both launches the enable and opens the latch, so their hold is checked against that edge at the cell's clock pin. The margins include rst_n, timed through the flip-flops' set and reset with its arrival 10 ns after the rising edge of clk, and 0.2 ns of clock uncertainty. A run of the flow bench on commit 8757a49 gave these figures, in ns.
 
-| Latch | Corner | Gating setup slack | Gating hold slack | Borrowed | Most it may borrow |
-|---|---|---|---|---|---|
-| comp_enable | slow | 22.33 | 49.45 | 3.06 | 24.73 |
-| comp_enable | fast | 24.15 | 49.64 | 0.96 | 24.91 |
-| top_enable | slow | 24.43 | -0.70 | 0 | 24.26 |
-| top_enable | fast | 24.80 | -0.34 | 0 | 24.85 |
-| c3_enable | slow | 22.26 | 49.46 | 2.88 | 24.58 |
-| c3_enable | fast | 24.17 | 49.64 | 0.92 | 24.91 |
+| Phase | Corner | Setup margin | Hold margin |
+|---|---|---|---|
+| comp_clk | slow | 12.650 | 1.016 |
+| comp_clk | fast | 14.248 | 0.203 |
+| share_top | slow | 36.349 | 2.098 |
+| share_top | fast | 38.755 | 0.514 |
+| share_c3 | slow | 11.888 | 1.180 |
+| share_c3 | fast | 13.977 | 0.257 |
 
-The hold check on share_top fails at both corners. top_enable changes about 1.9 ns after the falling edge of clk at slow (the latch opens on that edge), while clk falls at the and2 gate about 0.6 ns later, so share_top can show a runt pulse at the falling edge of the last bit cycle B0, when top_enable rises. You must treat share_top as unverified until this check passes.
+The clock gate's latch has no reset. A phase pulse that is under way when rst_n falls therefore runs to the clock edge that normally ends it, and no pulse starts while rst_n is low. You must hold rst_n low for at least one full clock period with the clock running, because a phase is unknown after power-up until its latch has been open once with rst_n low. A reset applied less than 10 ns after a rising edge of clk is outside the timed paths.
 
-For comp_clk and share_c3, whose gates are open while clk is low, OpenSTA checks the hold of an enable against the rising edge of clk one period before the edge that opens the latch. Their hold figures are therefore one period (50 ns) too large. Checked against the same edge, the margin is the printed figure less 50 ns, about -0.55 ns at slow. That margin is pessimistic, because it starts from the latch's opening edge, and at that edge the latch's output already equals its input.
