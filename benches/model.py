@@ -15,9 +15,8 @@ NOISE_DECK = ROOT / "benches" / "comparator_noise.sp"
 
 def comparator_noise(where, supply):
     """Input-referred rms noise per decision, an estimate from .noise at the integration bias."""
-    noise, transient, static, rows = estimate(NOISE_DECK.read_text(), where, supply,
-                                              report=lambda line: print(f"model bench: {line}", flush=True))
-    return noise, transient, rows
+    return estimate(NOISE_DECK.read_text(), where, supply,
+                    report=lambda line: print(f"model bench: {line}", flush=True))
 
 
 def main():
@@ -27,20 +26,21 @@ def main():
         raise ExtractionError("SIGNOFF_VDD is not a positive number")
 
     loop, cdac = block_figures(where)
-    noise, bias, rows = comparator_noise(nominal(where), supply)
+    comparator = comparator_noise(nominal(where), supply)
+    bias, rows = comparator.transient, comparator.rows
 
     from model.converter import sndr_db
     from model.parameters import format_parameters
 
-    parameters = block_parameters(loop, cdac, noise, where.temperature)
+    parameters = block_parameters(loop, cdac, comparator.noise, where.temperature)
     seed = os.environ.get("SIGNOFF_SEED", "")
     label = f"model bench at {where.corner}" + (f", mismatch sample {seed}" if seed else ", nominal devices")
     (where.folder / "parameters.toml").write_text(format_parameters(parameters, label))
 
     print(f"model bench: comparator noise estimate from .noise, {1e9 * rows[len(rows) // 2][1]:.3g} nV/rtHz at "
-          f"{rows[len(rows) // 2][0]:.3g} Hz, integrated over a {bias['window_ns']:.3f} ns window", flush=True)
+          f"{rows[len(rows) // 2][0]:.3g} Hz, integrated over a {bias['window_ns']:.3f} ns gm window", flush=True)
     print("\n".join(parameter_figures(parameters)))
-    print(f"comparator_noise_mv = {1000 * noise:.4f}")
+    print(f"comparator_noise_mv = {1000 * comparator.noise:.4f}")
     print(f"integration_ns = {bias['integration_ns']:.4f}")
     print(f"noise_window_ns = {bias['window_ns']:.4f}")
     print(f"noise_tail_ua = {bias['tail_ua']:.3f}")

@@ -10,12 +10,21 @@ from pathlib import Path
 CONFIG = Path("noise/noise.toml")
 BENCH = "scurve"
 
-# the S-curve against the .noise estimate, beyond which the model takes the larger
+# allowed difference of the S-curve from the .noise estimate
 AGREEMENT = 0.30
 
+CHECKS = ["tail_ua", "finger_p_ua", "finger_n_ua", "finger_p_us", "finger_n_us"]
+CHECK_LABELS = {"tail_ua": "Tail current, uA", "finger_p_ua": "Pair finger current, p side, uA",
+                "finger_n_ua": "Pair finger current, n side, uA", "finger_p_us": "Pair finger gm, p side, uS",
+                "finger_n_us": "Pair finger gm, n side, uS"}
+
 FIGURES = ["scurve_sigma_mv", "scurve_sigma_low_mv", "scurve_sigma_high_mv", "scurve_half_width_pct",
-           "scurve_offset_mv", "scurve_memory_mv", "scurve_strobes", "scurve_slow_strobes", "estimate_noise_mv", "noise_window_ns",
-           "tail_ua", "finger_gamma", "sigma_ratio"]
+           "scurve_offset_mv", "scurve_memory_mv", "scurve_strobes", "scurve_slow_strobes", "estimate_noise_mv",
+           "noise_window_ns", "noise_decided_ns", "integration_ns", "tail_ua", "finger_gamma",
+           "sigma_ratio"] + [f"bias_{name}_pct" for name in CHECKS]
+
+CHECK_LINE = re.compile(r"^scurve bench: check (\w+) tran (\S+) \.noise (\S+) difference (\S+)%$", re.M)
+SOURCE_LINE = re.compile(r"^scurve bench: source (.+): (\d+) devices, (\S+) mV, (\S+)%$", re.M)
 
 
 class InputError(Exception):
@@ -53,9 +62,17 @@ def run_corner(corner, out):
             raise InputError(f"{corner}: {name} = {found[-1]!r} is not a number") from None
     levels = re.findall(r"^scurve bench: level (.*)$", log, re.M)
     bias = re.findall(r"^scurve bench: (bias|tran|\.noise) (.*)$", log, re.M)
+    checks = {name: (float(tran), float(static)) for name, tran, static, _ in CHECK_LINE.findall(log)}
+    missing = [name for name in CHECKS if name not in checks]
+    if missing:
+        raise InputError(f"{corner}: {log_path} printed no bias check of {missing[0]}")
+    sources = [(name, int(count), float(rms), float(share)) for name, count, rms, share in SOURCE_LINE.findall(log)]
+    if not sources:
+        raise InputError(f"{corner}: {log_path} printed no noise split by device")
     report(f"{corner} done in {minutes:.1f} min, sigma {values['scurve_sigma_mv']:.3f} mV, "
            f"estimate {values['estimate_noise_mv']:.3f} mV")
-    return {"corner": corner, "minutes": minutes, "figures": values, "levels": levels, "bias": bias}
+    return {"corner": corner, "minutes": minutes, "figures": values, "levels": levels, "bias": bias,
+            "checks": checks, "sources": sources}
 
 
 def write_record(path, commit, results):
@@ -71,19 +88,22 @@ def write_record(path, commit, results):
         "seeded noise currents across both sides' pairs that follow each side's gm. Its sigma and the "
         "95% interval come from a maximum-likelihood fit of a normal CDF that also fits the memory of the "
         "last decision. The estimate is the model bench's .noise figure at the transient's "
-        "mid-integration bias.",
+        "mid-integration bias, integrated through a sinc squared window. The window is the integral of a "
+        "pair finger's gm over the decision, from the clock edge until the latch nodes have split by half "
+        "the supply, divided by its gm at mid-integration.",
         "",
         "| Corner | S-curve sigma, mV | 95% interval, mV | Half width, % | Strobes | Offset, mV | "
-        "Memory, mV | Slow strobes | .noise estimate, mV | Window, ns | Tail, uA | Finger gamma | S-curve over estimate |",
-        "|---|---|---|---|---|---|---|---|---|---|---|---|---|",
+        "Memory, mV | Slow strobes | .noise estimate, mV | gm window, ns | Latch split at, ns | Tail, uA | "
+        "Finger gamma | S-curve over estimate |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for result in results:
         f = result["figures"]
         lines.append(f"| {result['corner']} | {f['scurve_sigma_mv']:.3f} | {f['scurve_sigma_low_mv']:.3f} to "
                      f"{f['scurve_sigma_high_mv']:.3f} | {f['scurve_half_width_pct']:.1f} | "
                      f"{f['scurve_strobes']:.0f} | {f['scurve_offset_mv']:.3f} | {f['scurve_memory_mv']:.3f} | "
-                     f"{f['scurve_slow_strobes']:.0f} | "
-                     f"{f['estimate_noise_mv']:.3f} | {f['noise_window_ns']:.4f} | {f['tail_ua']:.1f} | "
+                     f"{f['scurve_slow_strobes']:.0f} | {f['estimate_noise_mv']:.3f} | "
+                     f"{f['noise_window_ns']:.4f} | {f['noise_decided_ns']:.4f} | {f['tail_ua']:.1f} | "
                      f"{f['finger_gamma']:.3f} | {f['sigma_ratio']:.3f} |")
     lines.append("")
     for result in results:
@@ -92,12 +112,48 @@ def write_record(path, commit, results):
         lines.append(f"At {result['corner']} the S-curve and the estimate {verdict} "
                      f"{100 * AGREEMENT:.0f}% (ratio {ratio:.3f}), and the run took {result['minutes']:.1f} "
                      "minutes.")
+
+    # noise by device group
+    corners = [result["corner"] for result in results]
+    shares = {}
+    for result in results:
+        for name, count, rms, share in result["sources"]:
+            shares.setdefault(name, {"count": count})[result["corner"]] = (rms, share)
+    order = sorted(shares, key=lambda name: -max(value[1] for key, value in shares[name].items()
+                                                 if key != "count"))
+    lines += ["", "## Noise by device", "",
+              "Each device's share of the estimate's variance, from the .noise summary by device, referred "
+              "to the main input and weighted by the same window. The shares add up to the estimate.", "",
+              "| Devices | Count | " + " | ".join(f"{corner}, mV rms (share, %)" for corner in corners) + " |",
+              "|---|---|" + "---|" * len(corners)]
+    for name in order:
+        cells = []
+        for corner in corners:
+            rms, share = shares[name].get(corner, (None, None))
+            cells.append("not listed" if rms is None else f"{rms:.3f} ({share:.1f})")
+        lines.append(f"| {name} | {shares[name]['count']} | " + " | ".join(cells) + " |")
+
+    # bias check
+    lines += ["", "## Bias check", "",
+              "The .noise run holds every node of the pairs, the latch and C3 at the transient's "
+              "mid-integration voltages, so those voltages agree by construction. The check compares what "
+              "the holds do not fix directly: the tail current, whose gate is left free, and one pair "
+              "finger's current and gm on each side, which show that the holds reach the devices. The "
+              "bench fails beyond 10%.", "",
+              "| Corner | Figure | Transient | .noise | Difference, % |", "|---|---|---|---|---|"]
+    for result in results:
+        for name in CHECKS:
+            tran, static = result["checks"][name]
+            lines.append(f"| {result['corner']} | {CHECK_LABELS[name]} | {tran:.3f} | {static:.3f} | "
+                         f"{result['figures'][f'bias_{name}_pct']:.2f} |")
+
     for result in results:
         lines += ["", f"## {result['corner']}", "", "| Level | Strobes and fraction of ones |", "|---|---|"]
         for level in result["levels"]:
             name, _, rest = level.partition(":")
             lines.append(f"| {name.strip()} | {rest.strip()} |")
-        lines += ["", "Bias at mid-integration, from the transient and from the .noise run:", "", "```"]
+        lines += ["", "Held node voltages at mid-integration, from the transient and from the .noise run:", "",
+                  "```"]
         lines += [f"{label:8} {rest}" for label, rest in result["bias"]]
         lines.append("```")
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -105,9 +161,9 @@ def write_record(path, commit, results):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Run the comparator noise S-curve at tt and ss_cold.")
-    parser.add_argument("--corners", nargs="+", default=["tt", "ss_cold"])
-    parser.add_argument("--jobs", type=int, default=2)
+    parser = argparse.ArgumentParser(description="Run the comparator noise S-curve at tt, ss_cold and ff_hot.")
+    parser.add_argument("--corners", nargs="+", default=["tt", "ss_cold", "ff_hot"])
+    parser.add_argument("--jobs", type=int, default=3)
     parser.add_argument("--commit", default="")
     parser.add_argument("--out", type=Path, default=Path("build/noise"))
     parser.add_argument("--record", type=Path, default=Path("doc/records/comparator_noise.md"))

@@ -10,7 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model.comparator import comparator_noise, integration_bias, nominal  # noqa: E402
+from model.comparator import CHECK_NAMES, comparator_noise, nominal  # noqa: E402
 from model.extract import ExtractionError, figures, setting, simulate  # noqa: E402
 from model.scurve import ScurveError, fit_scurve, ones_by_level  # noqa: E402
 
@@ -32,9 +32,8 @@ ORDER_SEED = 2207
 RELTOL = float(os.environ.get("SCURVE_RELTOL", "1e-5"))
 STEP = float(os.environ.get("SCURVE_STEP", "5e-12"))
 
-# Input levels in units of the .noise estimate. The S-curve came out at 0.6 of the estimate at
-# tt, so the levels are drawn close enough to fit a sigma from 0.3 to 1.2 times the estimate.
-LEVEL_STEPS = [-1.68, -1.26, -0.84, -0.42, 0.0, 0.42, 0.84, 1.26, 1.68]
+# Input levels in units of the .noise estimate, wide enough to fit a sigma from 0.4 to 1.6 times it
+LEVEL_STEPS = [-2.0, -1.5, -1.0, -0.5, 0.0, 0.5, 1.0, 1.5, 2.0]
 
 # fingers per side, main and integrator pair together
 FINGERS = 16
@@ -203,7 +202,8 @@ def main():
 
     # measure the integration bias and the .noise estimate
     report("mid-integration bias and the .noise estimate")
-    estimate, bias, static, _ = comparator_noise(deck, where, supply, report=report)
+    found = comparator_noise(deck, where, supply, report=report)
+    estimate, bias = found.noise, found.transient
     factor = finger_noise_factor(where, bias)
     temperature = where.temperature + 273.15
     report(f"finger noise factor {factor:.4g} A2/Hz/S, gamma {factor / (4 * BOLTZMANN * temperature):.3f}")
@@ -212,8 +212,8 @@ def main():
     levels = np.resize(np.array(LEVEL_STEPS) * estimate, STROBES)
     levels = np.random.default_rng(ORDER_SEED).permutation(levels)
     edges = FIRST_EDGE + PERIOD * np.arange(STROBES)
-    # noise runs until the latch has taken the decision, well past mid-integration
-    window = 3 * bias["mid_ns"] * 1e-9
+    # Noise runs at least through the estimate's gm window, to the latch split of the noiseless decision.
+    window = max(3 * bias["mid_ns"], bias["decided_ns"]) * 1e-9
     report(f"{STROBES} strobes at {len(LEVEL_STEPS)} levels {1e3 * LEVEL_STEPS[-1] / 4 * estimate:.3f} mV apart, "
            f"noise for {window * 1e9:.2f} ns after each edge")
 
@@ -239,6 +239,10 @@ def main():
     print(f"scurve_slow_strobes = {len(slow)}")
     print(f"estimate_noise_mv = {1e3 * estimate:.4f}")
     print(f"noise_window_ns = {bias['window_ns']:.4f}")
+    print(f"noise_decided_ns = {bias['decided_ns']:.4f}")
+    print(f"integration_ns = {bias['integration_ns']:.4f}")
+    for name in CHECK_NAMES:
+        print(f"bias_{name}_pct = {100 * found.differences[name]:.3f}")
     print(f"tail_ua = {bias['tail_ua']:.3f}")
     print(f"finger_gamma = {factor / (4 * BOLTZMANN * temperature):.4f}")
     print(f"sigma_ratio = {fit.sigma / estimate:.4f}")
