@@ -140,7 +140,7 @@ agreement-pool:
 	$(PYTHON) agreement/record.py pool --samples $(AGREEMENT_SAMPLES) --record $(AGREEMENT_RECORD) \
 	  $(AGREEMENT_FOLDERS)
 
-# comparator noise S-curve at tt and ss_cold, outside CI
+# comparator noise S-curve at tt, ss_cold and ff_hot, outside CI
 NOISE_COMMIT ?= $(shell git describe --always --dirty 2>/dev/null)
 
 .PHONY: noise

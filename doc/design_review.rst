@@ -135,8 +135,8 @@ The first release, with the core drawn and every row met, was reviewed against t
    * - V2
      - The comparator noise came from ``.noise`` at a static clock level, where the tail and the clock inverters are half on, about 6 uS a pair finger against 50 to 80 uS in a decision. It gave 11.7 mV rms at tt and 15.8 mV at ss_cold, above a hand estimate of 4 to 6.6 mV, and ss_cold above tt although its kT is lower and its integration longer.
      - medium
-     - The model bench takes its bias from a noiseless decision of the extracted core. It reads every node of the pairs, the latch, C3 and the tail at mid-integration, sets the clock high and holds those nodes there through 1 kH bench inductors, and fails when the static tail current or a drain differs by more than 10% from the transient's. The density is weighted by the decision's own window. A transient S-curve with seeded noise currents that follow each side's gm measures the same figure outside CI (``make noise``). The two differ by more than 30%, so the model keeps the larger, the estimate. The failure note on the noise bias has the steps.
-     - model bench in CI at every corner, and the noise record (Comparator noise in the records folder, run of commit d8c13f8 on the extracted core). Result: the estimate is 7.68, 5.93 and 9.13 mV rms at tt, ss_cold and ff_hot, with the static tail within 2% of the transient's at tt. The S-curve gives 4.39 mV (95% interval 4.02 to 4.79) at tt and 3.72 mV (3.42 to 4.05) at ss_cold, 0.57 and 0.63 of the estimate. The estimate counts every device and flicker noise, and its window ends at the 0.5 V drain fall, so it is the larger.
+     - The model bench takes its bias from a noiseless decision of the extracted core. It reads every node of the pairs, the latch, C3 and the tail at mid-integration, sets the clock high and holds those nodes there through 1 kH bench inductors, and fails when the static tail current or a drain differs by more than 10% from the transient's. The density is weighted by the decision's own window. A transient S-curve with seeded noise currents that follow each side's gm measures the same figure outside CI (``make noise``). The model uses the estimate, and no code compares it with the S-curve. The two differed by more than 30%, whose cause, the estimate's window, was found in the review of the records (W1). The failure note on the noise bias has the steps.
+     - model bench in CI at every corner, and the noise record (Comparator noise in the records folder, run of commit d8c13f8 on the extracted core). Result: the estimate is 7.68, 5.93 and 9.13 mV rms at tt, ss_cold and ff_hot, with the static tail within 2% of the transient's at tt. The S-curve gives 4.39 mV (95% interval 4.02 to 4.79) at tt and 3.72 mV (3.42 to 4.05) at ss_cold, 0.57 and 0.63 of the estimate. After the window was taken from the pairs' gm (W1), the two agree within 13% at every corner.
    * - V3
      - The main pair, which sets g, sits on diffusion ends. Each half of the input row is a diffusion of its own on either side of a 0.6 um gap, with the two main fingers innermost, while 14 of the 15 integrator fingers of each side stand inside. A 5 to 10% current shift at the ends would take the lowest sample, 11.87 at ss_cold, to 10.7 to 11.3.
      - medium-low
@@ -157,3 +157,38 @@ The first release, with the core drawn and every row met, was reviewed against t
      - low
      - The row is removed. The README names each figure's source from the netlists.
      - signoff/pending. Result: the row is gone, and the README's results table gives each row's source.
+
+Review of the records
+---------------------
+
+The changes after commit fd1e156 were reviewed for whether the noise, agreement and timing records measure what they claim, before the core is resized. Four findings came with a failing case, and each was repaired without easing a limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its result
+   * - W1
+     - The comparator noise estimate was about 1.75 times the S-curve. Its window was the drains' fall from their peak to the end level over their slope at mid-integration, a straight line at the steepest slope, which equals the integral of gm dt over gm at mid-integration only if gm/I and the drain capacitance stay constant. At tt the 7.68 mV estimate over its 75 ps window implied about 97 nV/rtHz, no more than the pairs' channel noise alone, while the S-curve's 4.39 mV needed a window near 246 ps. The datasheet and V2 said that the model takes the larger figure, which no code did, and the S-curve had not run at ff_hot.
+     - medium
+     - The model bench saves one integrator-pair finger of each side in the noiseless decision and takes the window as the integral of its gm from the clock edge until the latch nodes have split by half the supply, over its gm at mid-integration. The .noise run prints its summary by device, and the bench groups the devices by their terminals, refers each group to the main input with the same window and fails when the groups do not add up to the total within 2%. The S-curve runs at tt, ss_cold and ff_hot, with its noise on until the latch split. The claim that the model takes the larger figure is gone.
+     - the noise record (Comparator noise in the records folder, ``make noise`` on commit fd105f4, extracted core, nominal devices), and the model bench in CI. Result: windows of 0.339, 0.451 and 0.281 ns give estimates of 4.16, 3.34 and 4.79 mV rms at tt, ss_cold and ff_hot, against S-curves of 4.71 (4.33 to 5.12), 3.71 (3.42 to 4.04) and 5.37 (4.94 to 5.84) mV, so the S-curve is 1.13, 1.11 and 1.12 times the estimate. The integrator pair makes 87% of the variance, its switches and logic 6 to 7%, the main pair 6%. At tt with nominal devices the model's SNDR rose from 72.63 to 74.53 dB (records of this commit).
+   * - W2
+     - The long agreement record of 256 samples held round(31.25 kHz x 256 / 2 MHz) = 4 in-band bins. With the sine in bin 1, bins 2 to 4 are its harmonics, so noise and distortion could not be told apart, and a 3 dB excess test on noise-like content trips by chance with a probability of about 0.33 on one bin.
+     - medium
+     - The record compares the in-band power of the code difference, transistors less model on the same sampled inputs, after a tapered DFT brick wall to 31.25 kHz, pooled over four runs of 256 samples with coherent sines in bins 1 to 3 at different phases, run side by side on four cores outside CI. It gives the power in dBFS with a chi-square 90% upper bound and sets it beside the noise that would hold SNDR to 62 dB and the model's own noise. This method made the first agreement record (V4).
+     - the agreement record (Agreement of the whole converter with the model in the records folder, four runs on fd1e156's converter). Result: the difference less its tone at the sine's bin is -81.55 dBFS, with a 90% bound of -79.64 dBFS, 16.6 dB below the -63 dBFS that holds SNDR to 62 dB. The tone is a gain 0.056 to 0.070% higher and a delay of 2.6 to 3.0 ns in the transistors, listed in signoff/pending.
+   * - W3
+     - Half of the noise bench's bias check could not fail. It compared static drain voltages with the transient's, but the drains are held through the 1 kH bench inductors, so at DC they were equal by construction (1.5501 V and 1.5501 V in the record).
+     - low
+     - The drain comparison is gone. The bench compares the tail current and one pair finger's current and gm on each side, from the operating point against the transient at mid-integration, and fails beyond 10%. The finger's terminals are held as well, so its figures fail only when a hold misses its node, while the tail's gate (clk_b) is free.
+     - the noise record and a direct trial at tt. Result: the tail is within 2.07, 1.98 and 2.16% at tt, ss_cold and ff_hot, and the fingers within 0.06%. With the hold on xp left out the finger current was 14.9% off, and with the hold on the tail left out the tail was 10.4% off, and each trial failed the check.
+   * - W4
+     - Every gated phase could glitch on the routed logic. share_top missed its gating hold by 0.70 ns at the slow corner and 0.34 ns at the fast. For comp_clk and share_c3 the flow bench printed hold figures of 49.45 to 49.64 ns, one period too large, so the figure could not fail, and the state flops' asynchronous set and reset could change their enables while the latch was closed.
+     - medium
+     - The three phases come from the kit's integrated clock gate, sky130_fd_sc_hd__dlclkp_1, whose latch and AND share one clock pin, with the inverted clock for comp_clk and share_c3. The RTL instantiates the cell, and the logic benches and d_cosim simulate the kit's own functional model of it. The flow bench checks the hold of each inverted gate against the edge that opens its latch, times rst_n through the flip-flops' set and reset, and fails unless the routed netlist holds exactly the three cells on their phases. A pulse under way when rst_n falls runs to its normal end, and the logic bench resets the block in every half cycle of the frame and checks that no pulse is cut or starts in reset.
+     - flow bench and logic benches in CI, and ``tests/test_flow_report.py`` on a recorded report. Result: in the flow run of commit 8757a49 the setup margins are 11.89 ns or more, and the hold margins 1.016, 2.098 and 1.180 ns at slow and 0.203, 0.514 and 0.257 ns at fast for comp_clk, share_top and share_c3. The flow's worst setup slack is 2.32 ns and its worst hold slack 0.093 ns. The logic bench caught a pulse in progress at reset for every phase, with no failure, while the old RTL gave 189 failures. logic_gating_hold is gone from signoff/pending.

@@ -39,3 +39,12 @@ transient's current, and adding C3 still left it 10.4% above, because the drains
 fast at mid-integration and their displacement currents set the tail node some millivolts lower
 than any static bias of the free circuit. With the tail node held as well the static tail current
 is within 2% of the transient's at tt, and the bench fails when it strays by more than 10%.
+
+The window of that estimate was still wrong. It was the drains' fall from their peak to 0.5 V
+below the supply over their slope at mid-integration, 75 ps at tt, which gave 7.68 mV against
+the S-curve's 4.39 mV. The pairs' gm/I is higher while the tail turns on, and they keep
+integrating until the latch has decided, so the window is now the integral of a pair finger's gm
+up to a latch split of half the supply, over its gm at mid-integration (339 ps at tt). The
+drain voltages that the bias check compared were held at DC, so it now compares a pair finger's
+current and gm instead. ``make noise`` on commit fd105f4 puts the S-curve at 1.11 to 1.13 times
+the new estimate at tt, ss_cold and ff_hot.

@@ -85,7 +85,7 @@ The same run printed these figures, which have no row of their own.
 | Lowest vcm, V | 0.863 | 0.844 | 0.859 | ns_dc |
 | Full-scale sum of all weights, units | 256.00 | 256.02 | 256.00 | cdac |
 | Comparator energy per decision at 1 mV, pJ | 0.37 | 0.32 | 0.47 | decision |
-| Comparator noise per decision at the main input, .noise estimate, mV rms | 7.68 | 5.93 | 9.13 | model |
+| Comparator noise per decision at the main input, .noise estimate over the gm window, mV rms | 4.16 | 3.34 | 4.79 | model |
 
 ns_sine's lowest vcm at tt was 0.869 V. The layout of the core (layout/nscore.tcl) is 92.9 by 94.2 um, and doc/nscore_layout.png shows it.
 
@@ -123,7 +123,7 @@ make test
 
 `make sim` builds every netlist, the core's layout (build/gds/nscore.gds, drawn by layout/nscore.tcl in Magic) and the logic, runs the whole converter in noise-shaping mode on an in-band sine at the typical corner, and prints the codes, their 8-sample averages against the ideal code, and the analog power. `make test` runs pytest and `signoff run` on every configuration in signoff/, and prints the pending list. CI runs `make test` through .ci/run.
 
-Five longer checks stay out of CI, and each writes its results into doc/. `make crossings` runs each block's shortest bench at four crossing corners (doc/crossings.md), and `make tolerance` runs every deck that holds the comparator, the core's own decision deck too, again at a tenth of its reltol and half its time step and compares the codes or the main figure (doc/tolerance.md). A run of some benches only writes its table under build/tolerance/. `make records` runs the model's long records from the model bench's parameters files in doc/records: SNDR against input level and against g, the static linearity of the weights, the spectra at tt and at the worst sample, the NTF and the noise budget. It also runs the loop on 1000 sets of CDAC weights drawn from the MIM mismatch of the schematic's units, dummy and bridge, with a, g, the offset and the noise of the worst sample (doc/records/weight_spread.md; `WORST_PARAMETERS=FILE` names another parameters file). Its plots need matplotlib (`python3 -m pip install matplotlib`), which CI does not install because no test imports it. `make noise` measures the comparator's noise per decision with a transient S-curve on the extracted core at tt and ss_cold, with seeded noise currents on the pairs, and sets it beside the model bench's `.noise` estimate (doc/records/comparator_noise.md, about 40 CPU-minutes a corner). `make agreement-record` runs the whole converter at tt (nominal devices, extracted core) against the model with its noise off on the same sampled inputs, in four runs of 256 samples started side by side on one core each. The runs convert coherent -1 dBFS sines in bins 1, 2 and 3 (7.8125, 15.625 and 23.4375 kHz) and in bin 1 again at 90 degrees (`AGREEMENT_RUNS`, as bin:phase pairs). Each run is its own `signoff sim` of agreement/agreement.toml, simulates 130 us with ns_sine's tolerance and step, and takes about 90 CPU-minutes. `make agreement-pool` then reads the four run folders and writes doc/records/agreement.md. It gives the in-band power of the code difference after a tapered DFT brick wall to 31.25 kHz, pooled over the runs with its 90% upper bound, the gain and delay between transistors and model, and the residual without the sine's tone, beside the noise that holds a -1 dBFS sine to 62 dB and the model's own noise. agreement/ lies outside signoff/ so that CI leaves it out. `make agreement-record AGREEMENT_SAMPLES=16` checks the tooling in four short runs of about 11 CPU-minutes each, and writes its file under build/agreement/samples16/. noise/ and agreement/ hold their configurations for the same reason.
+Five longer checks stay out of CI, and each writes its results into doc/. `make crossings` runs each block's shortest bench at four crossing corners (doc/crossings.md), and `make tolerance` runs every deck that holds the comparator, the core's own decision deck too, again at a tenth of its reltol and half its time step and compares the codes or the main figure (doc/tolerance.md). A run of some benches only writes its table under build/tolerance/. `make records` runs the model's long records from the model bench's parameters files in doc/records: SNDR against input level and against g, the static linearity of the weights, the spectra at tt and at the worst sample, the NTF and the noise budget. It also runs the loop on 1000 sets of CDAC weights drawn from the MIM mismatch of the schematic's units, dummy and bridge, with a, g, the offset and the noise of the worst sample (doc/records/weight_spread.md; `WORST_PARAMETERS=FILE` names another parameters file). Its plots need matplotlib (`python3 -m pip install matplotlib`), which CI does not install because no test imports it. `make noise` measures the comparator's noise per decision with a transient S-curve on the extracted core at tt, ss_cold and ff_hot, three corners side by side with seeded noise currents on the pairs, and sets it beside the model bench's `.noise` estimate over the pairs' gm window, split by device (doc/records/comparator_noise.md, 33 to 53 CPU-minutes a corner). `make agreement-record` runs the whole converter at tt (nominal devices, extracted core) against the model with its noise off on the same sampled inputs, in four runs of 256 samples started side by side on one core each. The runs convert coherent -1 dBFS sines in bins 1, 2 and 3 (7.8125, 15.625 and 23.4375 kHz) and in bin 1 again at 90 degrees (`AGREEMENT_RUNS`, as bin:phase pairs). Each run is its own `signoff sim` of agreement/agreement.toml, simulates 130 us with ns_sine's tolerance and step, and takes about 90 CPU-minutes. `make agreement-pool` then reads the four run folders and writes doc/records/agreement.md. It gives the in-band power of the code difference after a tapered DFT brick wall to 31.25 kHz, pooled over the runs with its 90% upper bound, the gain and delay between transistors and model, and the residual without the sine's tone, beside the noise that holds a -1 dBFS sine to 62 dB and the model's own noise. agreement/ lies outside signoff/ so that CI leaves it out. `make agreement-record AGREEMENT_SAMPLES=16` checks the tooling in four short runs of about 11 CPU-minutes each, and writes its file under build/agreement/samples16/. noise/ and agreement/ hold their configurations for the same reason.
 
 ## Open items
 

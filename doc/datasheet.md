@@ -52,8 +52,8 @@ Minimum, typical and maximum are taken over tt, ss_cold (ss, 1.71 V, -40 C, resi
 | Model against transistors, in-band code difference without the sine's tone, 4 runs of 256 samples at tt | | -81.6 | -79.6 (90% upper bound) | | dBFS | extracted core and model, agreement record on the converter of fd1e156 (doc/records/agreement.md) |
 | Analog power at 2 MS/s | | 13.8 | | at most 30 (stretch 15) | uW | CI, extracted core |
 | Comparator offset at the top plates, 5 samples a corner | -52.1 | -0.04 | +15.7 | | mV | CI, extracted core |
-| Comparator noise per decision at the main input, estimate | 5.93 | 7.68 | 9.10 | | mV rms | extracted core, .noise at the mid-integration bias, d8c13f8 (tt: model bench by signoff sim, ss_cold: scurve bench, ff_hot: the same function run directly) |
-| Comparator noise per decision at the main input, S-curve | | 4.39 | 3.72 | | mV rms | extracted core, transient with seeded pair noise, `make noise` at d8c13f8 (doc/records/comparator_noise.md) |
+| Comparator noise per decision at the main input, estimate | 3.34 | 4.16 | 4.79 | | mV rms | extracted core, .noise at the mid-integration bias over the pairs' gm window, nominal devices, `make noise` on fd105f4 (doc/records/comparator_noise.md) |
+| Comparator noise per decision at the main input, S-curve | 3.71 | 4.71 | 5.37 | | mV rms | extracted core, transient with seeded pair noise, `make noise` on fd105f4 (doc/records/comparator_noise.md) |
 | Lowest vcm in a conversion run | 0.844 | 0.863 | 0.868 | | V | CI, extracted core |
 | Core area, comparator with integrator | | 8759 | | | um2 | CI, layout |
 
@@ -71,34 +71,35 @@ Within vdda, the comparator takes about 0.37 pJ per decision at tt (decision ben
 
 ## Noise budget as measured
 
-The model runs with one noise source at a time, on the parameters that the model bench simulated at tt with nominal devices (doc/records/budget.md). The comparator's noise is an estimate, because ngspice has no periodic noise analysis. The model bench first runs one noiseless decision of the extracted core and reads the pairs' drains and tail, the latch nodes and C3 at mid-integration, where the drains' common mode has fallen 0.25 V. It then sets the clock high, holds each of those nodes at its mid-integration voltage through a 1 kH bench inductor (a short at DC and open above 1 MHz, where the density is read), and reads the input-referred density from .noise with both pairs. It prints the tail current and the node voltages of both biases, and stops with an error when the tail current or a drain's drop below the supply differs by more than 10%. The density is integrated through a sinc squared window of the charge-weighted integration time, the drains' fall from their peak to 0.5 V below the supply divided by their slope at mid-integration, because the pairs' gm follows their current through the decision. The estimate is taken with nominal devices at every sample. A transient S-curve with seeded channel noise on the pairs, run outside CI, checks it (doc/records/comparator_noise.md).
+The model runs with one noise source at a time, on the parameters that the model bench simulated at tt with nominal devices (doc/records/budget.md). The comparator's noise is an estimate, because ngspice has no periodic noise analysis. The model bench first runs one noiseless decision of the extracted core and reads the pairs' drains and tail, the latch nodes and C3 at mid-integration, where the drains' common mode has fallen 0.25 V. It then sets the clock high, holds each of those nodes at its mid-integration voltage through a 1 kH bench inductor (a short at DC and open above 1 MHz, where the density is read), and reads the input-referred density from .noise. It stops with an error when the tail current, or one integrator-pair finger's current or gm on either side, differs by more than 10% from the transient's. The density is integrated through a sinc squared window whose length is the integral of a pair finger's gm over the decision, from the clock edge until the latch nodes have split by half the supply, divided by its gm at mid-integration. The estimate is taken with nominal devices at every sample.
 
-A transient S-curve, run outside CI by `make noise`, checks the estimate (doc/records/comparator_noise.md). It strobes the extracted core 1500 times at nine levels around the balance, with a seeded noise current across each side's pairs that carries the channel noise of its 16 fingers and follows their gm through the decision, and fits a normal CDF by maximum likelihood. It gave 4.39 mV rms at tt (95% interval 4.02 to 4.79 mV) and 3.72 mV at ss_cold (3.42 to 4.05 mV), 0.57 and 0.63 of the estimate. The two therefore differ by more than 30%, and the model takes the larger, which is the estimate. The estimate is the larger for two reasons. The .noise run counts every device of the core, the latch, the tail, the reset devices and the integrator's switches included, and flicker noise above 1 MHz, while the S-curve carries the pairs' channel noise alone. The estimate's window also ends when the drains have fallen 0.5 V, while in a decision the pairs keep integrating the input, and averaging their own noise, as the latch regenerates.
-
-The budget below is the model's at tt, on the parameters of the model bench run at tt with nominal devices on commit d8c13f8 (`signoff sim signoff/colshape.toml model --corner tt --samples 0`, extracted core), in the records of commit 51ce442 (doc/records/budget.md).
-
-| Sources in the run | In-band noise and distortion (dBFS) | SNDR (dB) |
-|---|---:|---:|
-| Quantization and weight error (noise off) | -86.52 | 85.52 |
-| Sampling kT/C, both sides | -85.12 | 84.12 |
-| Charge sharing onto C2 and C3, both sides | -77.34 | 76.34 |
-| Comparator noise per decision (7.68 mV rms, estimate) | -75.42 | 74.42 |
-| All sources | -73.63 | 72.63 |
-
-The comparator and the charge sharing now weigh about the same. The comparator's term comes from the larger of its two measurements, and with the S-curve's 4.39 mV it would be about 5 dB lower, which would leave the charge sharing, which the loop does not shape, as the largest term. The first release's estimate of 11.7 mV at a static clock level had made the comparator dominate by 5 dB.
+A transient S-curve, run outside CI by `make noise`, checks the estimate (doc/records/comparator_noise.md). It strobes the extracted core 1500 times at nine levels around the balance, with a seeded noise current across each side's pairs that carries the channel noise of its 16 fingers and follows their gm through the decision, and fits a normal CDF by maximum likelihood. The S-curve is 1.13, 1.11 and 1.12 times the estimate at tt, ss_cold and ff_hot, inside the 30% that the two must agree within. The model uses the estimate. The .noise summary by device puts 87% of the variance in the integrator pair, 6 to 7% in the integrator's switches and logic and 6% in the main pair.
 
 | Comparator noise per decision at the main input | tt | ss_cold | ff_hot | Source |
 |---|---:|---:|---:|---|
-| .noise estimate at the mid-integration bias, mV rms | 7.68 | 5.93 | 9.10 | model bench on commit d8c13f8, extracted core, nominal devices |
-| Transient S-curve, mV rms (95% interval) | 4.39 (4.02 to 4.79) | 3.72 (3.42 to 4.05) | not run | `make noise` on commit d8c13f8, extracted core, nominal devices |
+| .noise estimate over the gm window, mV rms | 4.16 | 3.34 | 4.79 | `make noise` on commit fd105f4, extracted core, nominal devices |
+| gm window, ns | 0.339 | 0.451 | 0.281 | the same run |
+| Transient S-curve, mV rms (95% interval) | 4.71 (4.33 to 5.12) | 3.71 (3.42 to 4.04) | 5.37 (4.94 to 5.84) | the same run |
+
+The budget below is the model's at tt, on the parameters of the model bench run at tt with nominal devices on commit fd105f4 (`signoff sim signoff/colshape.toml model --corner tt --samples 0`, extracted core), in the records of commit d09f923 (doc/records/budget.md).
+
+| Sources in the run | In-band noise and distortion (dBFS) | SNDR (dB) |
+|---|---:|---:|
+| Quantization and weight error (noise off) | -86.03 | 85.03 |
+| Sampling kT/C, both sides | -84.92 | 83.92 |
+| Charge sharing onto C2 and C3, both sides | -77.56 | 76.56 |
+| Comparator noise per decision (4.16 mV rms, estimate) | -79.46 | 78.46 |
+| All sources | -75.53 | 74.53 |
+
+The charge sharing onto C2 and C3, which the loop does not shape, is now the largest term, 1.9 dB above the comparator's. With the S-curve's 4.71 mV in place of the estimate the comparator's term would be about 1.1 dB higher. The earlier window, a straight-line drop at the steepest slope, had given 7.68 mV and made the comparator the largest term.
 
 ## Curves
 
-The output spectrum at tt (records, nominal devices, 72.63 dB):
+The output spectrum at tt (records, nominal devices, 74.53 dB):
 
 ![Spectrum at tt](records/spectrum.png)
 
-The output spectrum of the sample with the lowest SNDR, ff_hot sample 3 (records, 68.26 dB). With its noise off this sample reaches 70.67 dB, against 85.52 dB at tt, because its mismatch moves the CDAC weights. The weight Monte Carlo over 1000 sets, with this sample's a, g, offset and noise (records, doc/records/weight_spread.md), gives a median of 71.20 dB, a 1st percentile of 68.13 dB and a minimum of 67.12 dB, with no set below 62 dB and 0.7% below 68 dB:
+The output spectrum of the sample with the lowest SNDR, ff_hot sample 3 (records, 69.28 dB). With its noise off this sample reaches 70.67 dB, against 85.03 dB at tt, because its mismatch moves the CDAC weights. The weight Monte Carlo over 1000 sets, with this sample's a, g, offset and noise (records, doc/records/weight_spread.md), gives a median of 73.04 dB, a 1st percentile of 69.03 dB and a minimum of 67.55 dB, with no set below 62 dB and 0.1% below 68 dB:
 
 ![Spectrum at the worst sample](records/worst/spectrum.png)
 
@@ -108,7 +109,7 @@ The noise transfer function from a and g at tt, and the first-order fit of a noi
 
 ![NTF](records/ntf.png)
 
-SNDR against input level at tt (records). Above -1 dBFS the DAC range runs out, and at 0 dBFS the SNDR falls to 61.5 dB:
+SNDR against input level at tt (records). Above -1 dBFS the DAC range runs out, and at 0 dBFS the SNDR falls to 62.5 dB:
 
 ![SNDR against input level](records/sndr_level.png)
 
