@@ -50,7 +50,7 @@ A code step is 1.8 V/256 of differential input, and the ideal code of an input v
 
 ## Results
 
-The figures below come from the CI run of commit 1adb868 on a clean clone (`bash .ci/run`, which runs `signoff run` on signoff/colshape.toml and, on one core beside it, on signoff/nscore.toml). nscore, the drawn core, was simulated from its layout as Magic extracts it, with capacitance only. The sampler, both CDAC sides and the SR latch were simulated from their schematics, the CDAC with its estimated plate parasitics, so signoff calls every colshape.toml figure "schematic". The logic ran as RTL and through the OpenROAD flow. The SNDR rows come from the model, with a, g, the CDAC weights, the offset and the comparator's .noise estimate simulated by the model bench at the same corner and sample. doc/datasheet.md gathers every figure with its source. Rows that are missed or not built stand in signoff/pending. Every row of that run passed, both configurations ended SIGNOFF PASS, and its fault phase caught all three of colshape's planted faults and nscore's layout fault. The run took 26.9 minutes of wall time and about 146 CPU-minutes on 8 cores, within the bounds of 30 minutes and 200 CPU-minutes.
+The figures below come from the CI run of commit d09f923 on a clean clone (`bash .ci/run`, which runs `signoff run` on signoff/colshape.toml and, on one core beside it, on signoff/nscore.toml). nscore, the drawn core, was simulated from its layout as Magic extracts it, with capacitance only. The sampler, both CDAC sides and the SR latch were simulated from their schematics, the CDAC with its estimated plate parasitics, so signoff calls every colshape.toml figure "schematic". The logic ran as RTL and through the OpenROAD flow. The SNDR rows come from the model, with a, g, the CDAC weights, the offset and the comparator's .noise estimate simulated by the model bench at the same corner and sample. doc/datasheet.md gathers every figure with its source. Rows that are missed or not built stand in signoff/pending. Every row of that run passed, both configurations ended SIGNOFF PASS, and its fault phase caught all three of colshape's planted faults and nscore's layout fault. The run took 39.9 minutes of wall time (spec phase 1594 s, fault phase 768 s). The same decks took 26.9 minutes in the CI run of commit 1adb868, and the unchanged integrator deck ran 1.35 to 1.6 times slower in this run, so the machine was slower, not the benches.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Source |
 |---|---|---|---|---|---|---|
@@ -67,11 +67,11 @@ The figures below come from the CI run of commit 1adb868 on a clean clone (`bash
 | ntf_zero | 0.88 to 0.92 | 0.903 | 0.903 | 0.900 | integrator | extracted core |
 | logic_bench, failures | 0 | 0 | | | logic | RTL in Icarus |
 | logic_reset, unknown outputs | 0 | 0 | | | logic_reset | RTL in Icarus |
-| sndr, dB, 5 samples | at least 62 | 69.11 to 72.49 | 69.46 to 73.72 | 68.27 to 71.91 | model | model, parameters from the extracted core |
-| sndr_stretch, dB, 5 samples | at least 68 (stretch) | 69.11 to 72.49 | 69.46 to 73.72 | 68.27 to 71.91 | model | model, parameters from the extracted core |
+| sndr, dB, 5 samples | at least 62 | 69.80 to 74.29 | 70.00 to 75.38 | 69.28 to 73.45 | model | model, parameters from the extracted core |
+| sndr_stretch, dB, 5 samples | at least 68 (stretch) | 69.80 to 74.29 | 70.00 to 75.38 | 69.28 to 73.45 | model | model, parameters from the extracted core |
 | model_agreement, LSB rms | at most 0.3 | 0.148 | | | agreement | model against the extracted core |
-| logic_setup_slack, ns | at least 0 | 0 | | | flow | routed layout, slow and fast Liberty |
-| logic_hold_slack, ns | at least 0 | 0.109 | | | flow | routed layout, slow and fast Liberty |
+| logic_setup_slack, ns | at least 0 | 2.32 | | | flow | routed layout, slow and fast Liberty |
+| logic_hold_slack, ns | at least 0 | 0.093 | | | flow | routed layout, slow and fast Liberty |
 | logic_route, violations | 0 | 0 | | | flow | routed layout |
 
 The same run printed these figures, which have no row of their own.
@@ -93,7 +93,7 @@ ns_sine's lowest vcm at tt was 0.869 V. The layout of the core (layout/nscore.tc
 
 ## Testbenches
 
-Every row is judged on one bench, at the corners and mismatch samples that the locked limits give it. The minutes are those of each run in the CI run that made the results above, with up to eight runs at once on 8 cores.
+Every row is judged on one bench, at the corners and mismatch samples that the locked limits give it. The minutes are those of each run in the CI run of commit 1adb868, with up to eight runs at once on 8 cores, because the later run of the results above ran on a slower machine.
 
 | Bench | Configuration | What it measures | Rows | Corners and samples | Minutes a run |
 |---|---|---|---|---|---|

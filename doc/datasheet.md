@@ -8,7 +8,7 @@ Every figure below names its source and its run.
 
 | Label | Run |
 |---|---|
-| CI | `signoff run signoff/colshape.toml` and `signoff run signoff/nscore.toml` in the CI run of commit 1adb868 on a clean clone. nscore is simulated from its extracted layout (Magic, capacitance only), the sampler, the CDAC and the SR latch from their schematics, the CDAC with its estimated plate parasitics |
+| CI | `signoff run signoff/colshape.toml` and `signoff run signoff/nscore.toml` in the CI run of commit d09f923 on a clean clone. nscore is simulated from its extracted layout (Magic, capacitance only), the sampler, the CDAC and the SR latch from their schematics, the CDAC with its estimated plate parasitics |
 | Model | The Python model in model/, with its parameters from the model bench of the same CI run at each corner and mismatch sample |
 | Records | `make records`, the model with the parameters of the model bench at tt (nominal devices) and at the sample with the lowest SNDR, in doc/records |
 
@@ -39,7 +39,7 @@ Minimum, typical and maximum are taken over tt, ss_cold (ss, 1.71 V, -40 C, resi
 | Resolution | | 8 | | | bit | |
 | Sample rate | | 2 | | | MS/s | |
 | Signal band, oversampling ratio 32 | | 31.25 | | | kHz | |
-| SNDR at -1 dBFS over 31.25 kHz, 5 samples a corner | 68.27 | 72.63 | 73.72 | at least 62 (stretch 68) | dB | Model, CI (typical: model bench at tt, nominal devices, d8c13f8) |
+| SNDR at -1 dBFS over 31.25 kHz, 5 samples a corner | 69.28 | 74.53 | 75.38 | at least 62 (stretch 68) | dB | Model, CI (typical: model bench at tt, nominal devices, fd105f4) |
 | Integrator gain g, 5 samples a corner | 11.87 | 12.74 | 14.13 | 10.5 to 16 | | CI, extracted core |
 | NTF zero | 0.900 | 0.903 | 0.903 | 0.88 to 0.92 | | CI, extracted core |
 | Decision time at 1 mV, SR latch as load | 0.74 | 0.96 | 1.68 | at most 10 | ns | CI, extracted core |
