@@ -135,7 +135,7 @@ The first release, with the core drawn and every row met, was reviewed against t
    * - V2
      - The comparator noise came from ``.noise`` at a static clock level, where the tail and the clock inverters are half on, about 6 uS a pair finger against 50 to 80 uS in a decision. It gave 11.7 mV rms at tt and 15.8 mV at ss_cold, above a hand estimate of 4 to 6.6 mV, and ss_cold above tt although its kT is lower and its integration longer.
      - medium
-     - The model bench takes its bias from a noiseless decision of the extracted core. It reads every node of the pairs, the latch, C3 and the tail at mid-integration, sets the clock high and holds those nodes there through 1 kH bench inductors, and fails when the static tail current or a drain differs by more than 10% from the transient's. The density is weighted by the decision's own window. A transient S-curve with seeded noise currents that follow each side's gm measures the same figure outside CI (``make noise``). The model uses the estimate, and no code compares it with the S-curve. The two differed by more than 30%, whose cause, the estimate's window, was found in the review of the records (W1). The failure note on the noise bias has the steps.
+     - The model bench takes its bias from a noiseless decision of the extracted core. It reads every node of the pairs, the latch, C3 and the tail at mid-integration, sets the clock high and holds those nodes there through 1 kH bench inductors, and fails when the static tail current or a drain differs by more than 10% from the transient's, a drain check that W3 later replaced with a pair finger's current and gm. The density is weighted by the decision's own window. A transient S-curve with seeded noise currents that follow each side's gm measures the same figure outside CI (``make noise``). The model uses the estimate, and no code compares it with the S-curve. The two differed by more than 30%, whose cause, the estimate's window, was found in the review of the records (W1). The failure note on the noise bias has the steps.
      - model bench in CI at every corner, and the noise record (Comparator noise in the records folder, run of commit d8c13f8 on the extracted core). Result: the estimate is 7.68, 5.93 and 9.13 mV rms at tt, ss_cold and ff_hot, with the static tail within 2% of the transient's at tt. The S-curve gives 4.39 mV (95% interval 4.02 to 4.79) at tt and 3.72 mV (3.42 to 4.05) at ss_cold, 0.57 and 0.63 of the estimate. After the window was taken from the pairs' gm (W1), the two agree within 13% at every corner.
    * - V3
      - The main pair, which sets g, sits on diffusion ends. Each half of the input row is a diffusion of its own on either side of a 0.6 um gap, with the two main fingers innermost, while 14 of the 15 integrator fingers of each side stand inside. A 5 to 10% current shift at the ends would take the lowest sample, 11.87 at ss_cold, to 10.7 to 11.3.
