@@ -147,3 +147,19 @@ NOISE_COMMIT ?= $(shell git describe --always --dirty 2>/dev/null)
 
 noise: all
 	$(PYTHON) noise/run.py --commit "$(NOISE_COMMIT)"
+
+# gain and offset of the core over many mismatch seeds at tt and ss_cold, outside CI
+# One section of the record for each design run (GAIN_SPREAD_SECTION), the others kept.
+GAIN_SPREAD_SAMPLES ?= 40
+GAIN_SPREAD_JOBS ?= 8
+GAIN_SPREAD_SECTION ?= core
+GAIN_SPREAD_TITLE ?= The core
+GAIN_SPREAD_OUT ?= build/gain_spread/$(GAIN_SPREAD_SECTION)
+GAIN_SPREAD_COMMIT ?= $(shell git describe --always --dirty 2>/dev/null)
+
+.PHONY: gain-spread
+
+gain-spread: all
+	$(PYTHON) spread/run.py --samples $(GAIN_SPREAD_SAMPLES) --jobs $(GAIN_SPREAD_JOBS) \
+	  --section $(GAIN_SPREAD_SECTION) --title "$(GAIN_SPREAD_TITLE)" --out $(GAIN_SPREAD_OUT) \
+	  --commit "$(GAIN_SPREAD_COMMIT)"

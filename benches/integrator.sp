@@ -120,6 +120,8 @@ let c2_plus = 0
 let c2_minus = 0
 let c3_rest = 0
 let c3_eval = 0
+let v3_read = 0
+let c3_read = 0
 
 * search both balances by secant steps, at most ten passes
 * The imbalance is read when the integration nodes have fallen by a tenth, before the latch
@@ -179,6 +181,8 @@ while pass lt 10
     let c2b = 1e30
     let c3rest = 1e30
     let c3eval = 1e30
+    let v3read = 1e30
+    let c3read = 1e30
     let vcmlow = 1e30
     meas tran v3a find v3 at=199n
     meas tran v3b find v3 at=549n
@@ -192,10 +196,12 @@ while pass lt 10
     meas tran c2b find vc2 at=449.5n
     meas tran c3rest find c3cm at=199n
     meas tran c3eval find c3cm at=224n
+    meas tran v3read find v3 at=$&ta
+    meas tran c3read find c3cm at=$&ta
     meas tran vcmlow min v(vcm) from=50n to=1830n
     let readings = abs(v3a) + abs(v3b) + abs(v3sm) + abs(v3fm) + abs(v3sp) + abs(v3fp)
     let readings = readings + abs(topa) + abs(topb) + abs(c2a) + abs(c2b)
-    let readings = readings + abs(c3rest) + abs(c3eval) + abs(vcmlow)
+    let readings = readings + abs(c3rest) + abs(c3eval) + abs(v3read) + abs(c3read) + abs(vcmlow)
     if readings gt 1e29
       echo integrator bench: a node reading of the first pass failed
       let failed = 1
@@ -213,6 +219,8 @@ while pass lt 10
     let c2_minus = c2b
     let c3_rest = c3rest
     let c3_eval = c3eval
+    let v3_read = v3read
+    let c3_read = c3read
     let vcm_low = vcmlow
   end
 
@@ -316,9 +324,14 @@ let gain = pair_ratio * share_loss
 let ntf_zero = (v3_frame_plus - v3_frame_minus) / (v3_start_plus - v3_start_minus)
 let offset_mv = (bala + balb) / 2 * 1000
 let kickback_mv = (c3_rest - c3_eval) * 1000
+* the kick that the first firing puts on C3 by the time the imbalance is read, common mode and
+* differential; the differential part adds to the integrator pair's input during the decision
+let kick_read_cm_mv = (c3_rest - c3_read) * 1000
+let kick_read_diff_mv = (v3_read - v3_plus) * 1000
 print search_passes search_step_uv search_distance_mv bala balb
 print v3_plus v3_minus vcm_low
 print pair_ratio share_loss ntf_zero offset_mv kickback_mv
+print kick_read_cm_mv kick_read_diff_mv
 print gain
 .endc
 .end
