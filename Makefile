@@ -156,10 +156,13 @@ GAIN_SPREAD_SECTION ?= core
 GAIN_SPREAD_TITLE ?= The core
 GAIN_SPREAD_OUT ?= build/gain_spread/$(GAIN_SPREAD_SECTION)
 GAIN_SPREAD_COMMIT ?= $(shell git describe --always --dirty 2>/dev/null)
+GAIN_SPREAD_CORNERS ?= tt ss_cold
+GAIN_SPREAD_FLAGS ?=
 
 .PHONY: gain-spread
 
 gain-spread: all
 	$(PYTHON) spread/run.py --samples $(GAIN_SPREAD_SAMPLES) --jobs $(GAIN_SPREAD_JOBS) \
+	  --corners $(GAIN_SPREAD_CORNERS) $(GAIN_SPREAD_FLAGS) \
 	  --section $(GAIN_SPREAD_SECTION) --title "$(GAIN_SPREAD_TITLE)" --out $(GAIN_SPREAD_OUT) \
 	  --commit "$(GAIN_SPREAD_COMMIT)"

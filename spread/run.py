@@ -43,10 +43,10 @@ def report(text):
     print(f"gain-spread: {text}", flush=True)
 
 
-def simulate(corner, samples, jobs, folder):
+def simulate(corner, samples, jobs, folder, schematic):
     """One signoff sim of the integrator bench over the seeds of one corner."""
     command = ["signoff", "sim", str(CONFIG), BENCH, "--corner", corner, "--samples", str(samples),
-               "-j", str(jobs), "--out", str(folder)]
+               "-j", str(jobs), "--out", str(folder)] + (["--schematic"] if schematic else [])
     report(f"start {corner}, {samples} seeds on {jobs} threads: {' '.join(command)}")
     start = time.monotonic()
     result = subprocess.run(command, capture_output=True, text=True)
@@ -168,15 +168,16 @@ def corner_section(corner, seeds, failed, minutes):
     return lines, summary
 
 
-def write_section(record, name, title, commit, command, corner_lines):
+def write_section(record, name, title, commit, command, corner_lines, schematic):
     """Replace one design's section of the record and keep the others."""
     text = record.read_text() if record.exists() else HEADER
     if not text.startswith(HEADER.splitlines()[0]):
         raise InputError(f"{record} was not written by this script; give another --record")
     begin, end = BEGIN.format(name=name), END.format(name=name)
+    source = "every block from its schematic" if schematic else "extracted core, the other blocks from their schematics"
     body = [begin, f"## {title}", "",
-            f"Run: `{command}` on {commit}, the integrator bench (extracted core, the other blocks from their "
-            f"schematics) through `signoff sim`. Seeds 1 to 5 are the seeds of the rows in CI.", "",
+            f"Run: `{command}` on {commit}, the integrator bench ({source}) through `signoff sim`. "
+            f"Seeds 1 to 5 are the seeds of the rows in CI.", "",
             f"The test-mode margin is {MARGIN_CODES} codes of {1000 * LSB_VOLT:.2f} mV at the input, "
             f"{MARGIN_MV:.1f} mV at the top plates, which see {TOP_PLATE_GAIN} of an input. The gain row is "
             f"{GAIN_LOW} to {GAIN_HIGH}.", ""]
@@ -206,6 +207,7 @@ def main(argv=None):
     parser.add_argument("--section", default="core")
     parser.add_argument("--title", default="The core")
     parser.add_argument("--commit", default="an unnamed commit")
+    parser.add_argument("--schematic", action="store_true", help="simulate the core from its schematic")
     parser.add_argument("--reuse", action="store_true",
                         help="read the run folders under --out without simulating again")
     args = parser.parse_args(argv)
@@ -227,7 +229,7 @@ def main(argv=None):
             folder = args.out / corner
             minutes = None
             if not args.reuse:
-                minutes = simulate(corner, args.samples, args.jobs, folder)
+                minutes = simulate(corner, args.samples, args.jobs, folder, args.schematic)
             elif not folder.exists():
                 raise InputError(f"--reuse, but {folder} does not exist")
             seeds, failed = read_corner(folder, corner, args.samples)
@@ -237,8 +239,12 @@ def main(argv=None):
             if summary:
                 report(f"{corner}: {summary['count']} seeds, g {summary['g_mean']:.3f} sigma {summary['g_sigma']:.3f}, "
                        f"offset sigma {summary['o_sigma']:.1f} mV, {len(failed)} failed")
-        command = (f"make gain-spread GAIN_SPREAD_SECTION={args.section} GAIN_SPREAD_SAMPLES={args.samples}")
-        write_section(args.record, args.section, args.title, args.commit, command, corner_lines)
+        command = f"make gain-spread GAIN_SPREAD_SECTION={args.section} GAIN_SPREAD_SAMPLES={args.samples}"
+        if args.schematic:
+            command += " GAIN_SPREAD_FLAGS=--schematic"
+        if args.corners != ["tt", "ss_cold"]:
+            command += f" GAIN_SPREAD_CORNERS=\"{' '.join(args.corners)}\""
+        write_section(args.record, args.section, args.title, args.commit, command, corner_lines, args.schematic)
         report(f"wrote section {args.section} of {args.record}")
         if failures:
             report(f"{failures} seeds gave no figures; they are listed in the record")
