@@ -72,6 +72,13 @@ xlatch outn outp q q_n vdda 0 srlatch
 * A tenth of this reltol with half the step moved the gain by at most 0.14%, at tt.
 .option reltol=1e-4
 
+* run the zero frames only where the zero is judged
+* The zero row holds at the corners with nominal devices, so a mismatch sample ends its first
+* pass after the two searches' firings. The model bench sets zero_frames to 1, because it takes
+* each sample's own zero.
+.param zero_frames = {1 - MC_MM_SWITCH}
+.csparam full_first_pass = {zero_frames}
+
 .control
 save v(vdda) v(vcm) v(top_p) v(top_n) v(xcore.c3_p) v(xcore.c3_n) v(xcore.xint.c2_p) v(xcore.xint.c2_n) v(xcore.xcomp.xp) v(xcore.xcomp.xn)
 
@@ -132,7 +139,7 @@ while pass lt 10
   alterparam xa = $&xa_now
   alterparam xb = $&xb_now
   reset
-  if pass eq 0
+  if pass eq 0 and full_first_pass ne 0
     tran 2n 1830n
   else
     tran 2n 560n
@@ -163,7 +170,7 @@ while pass lt 10
     break
   end
 
-  * read the zero and the sharing from the full first pass
+  * read the sharing from the first pass, and the zero where it ran the zero frames
   if pass eq 0
     let v3 = v(xcore.c3_p) - v(xcore.c3_n)
     let vtop = v(top_p) - v(top_n)
@@ -171,10 +178,10 @@ while pass lt 10
     let c3cm = (v(xcore.c3_p) + v(xcore.c3_n)) / 2
     let v3a = 1e30
     let v3b = 1e30
-    let v3sp = 1e30
-    let v3fp = 1e30
-    let v3sm = 1e30
-    let v3fm = 1e30
+    let v3sp = 0
+    let v3fp = 0
+    let v3sm = 0
+    let v3fm = 0
     let topa = 1e30
     let topb = 1e30
     let c2a = 1e30
@@ -186,10 +193,18 @@ while pass lt 10
     let vcmlow = 1e30
     meas tran v3a find v3 at=199n
     meas tran v3b find v3 at=549n
-    meas tran v3sm find v3 at=490n
-    meas tran v3fm find v3 at=1040n
-    meas tran v3sp find v3 at=1290n
-    meas tran v3fp find v3 at=1815n
+    let first_end = 558e-9
+    if full_first_pass ne 0
+      let v3sp = 1e30
+      let v3fp = 1e30
+      let v3sm = 1e30
+      let v3fm = 1e30
+      meas tran v3sm find v3 at=490n
+      meas tran v3fm find v3 at=1040n
+      meas tran v3sp find v3 at=1290n
+      meas tran v3fp find v3 at=1815n
+      let first_end = 1830e-9
+    end
     meas tran topa find vtop at=74.9n
     meas tran topb find vtop at=424.9n
     meas tran c2a find vc2 at=99.5n
@@ -198,7 +213,7 @@ while pass lt 10
     meas tran c3eval find c3cm at=224n
     meas tran v3read find v3 at=$&ta
     meas tran c3read find c3cm at=$&ta
-    meas tran vcmlow min v(vcm) from=50n to=1830n
+    meas tran vcmlow min v(vcm) from=50n to=$&first_end
     let readings = abs(v3a) + abs(v3b) + abs(v3sm) + abs(v3fm) + abs(v3sp) + abs(v3fp)
     let readings = readings + abs(topa) + abs(topb) + abs(c2a) + abs(c2b)
     let readings = readings + abs(c3rest) + abs(c3eval) + abs(v3read) + abs(c3read) + abs(vcmlow)
@@ -321,7 +336,6 @@ let search_passes = pass
 let pair_ratio = (bala - balb) / (v3_plus - v3_minus)
 let share_loss = (c2_plus / top_plus + c2_minus / top_minus) / 2
 let gain = pair_ratio * share_loss
-let ntf_zero = (v3_frame_plus - v3_frame_minus) / (v3_start_plus - v3_start_minus)
 let offset_mv = (bala + balb) / 2 * 1000
 let kickback_mv = (c3_rest - c3_eval) * 1000
 * the kick that the first firing puts on C3 by the time the imbalance is read, common mode and
@@ -330,8 +344,12 @@ let kick_read_cm_mv = (c3_rest - c3_read) * 1000
 let kick_read_diff_mv = (v3_read - v3_plus) * 1000
 print search_passes search_step_uv search_distance_mv bala balb
 print v3_plus v3_minus vcm_low
-print pair_ratio share_loss ntf_zero offset_mv kickback_mv
+print pair_ratio share_loss offset_mv kickback_mv
 print kick_read_cm_mv kick_read_diff_mv
 print gain
+if full_first_pass ne 0
+  let ntf_zero = (v3_frame_plus - v3_frame_minus) / (v3_start_plus - v3_start_minus)
+  print ntf_zero
+end
 .endc
 .end

@@ -173,9 +173,17 @@ def sinc_squared(x):
     return 1.0 if x == 0 else (math.sin(math.pi * x) / (math.pi * x)) ** 2
 
 
+def with_zero_frames(deck_text):
+    """The integrator deck set to run its zero frames with mismatch too, since each sample needs its own a."""
+    line = re.compile(r"^\.param zero_frames = .*$", re.M)
+    if len(line.findall(deck_text)) != 1:
+        raise ExtractionError(f"{INTEGRATOR_DECK} must hold one '.param zero_frames' line")
+    return line.sub(".param zero_frames = 1", deck_text)
+
+
 def block_figures(where):
     """a, g and the offset by the integrator bench's search, every bit weight from one CDAC side."""
-    loop = figures(simulate("integrator", INTEGRATOR_DECK.read_text(), where),
+    loop = figures(simulate("integrator", with_zero_frames(INTEGRATOR_DECK.read_text()), where),
                    ["gain", "ntf_zero", "offset_mv"], "integrator")
     names = ["dummy_units", "lsb_step_mv"] + [f"d{bit}_units" for bit in range(8)]
     cdac = figures(simulate("cdac", CDAC_DECK.read_text(), where), names, "cdac")

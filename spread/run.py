@@ -27,7 +27,7 @@ MARGIN_MV = MARGIN_CODES * LSB_VOLT * TOP_PLATE_GAIN * 1000
 OFFSET_BUDGET_MV = 30.0
 
 FIGURES = ["gain", "pair_ratio", "share_loss", "offset_mv", "kickback_mv", "kick_read_cm_mv",
-           "kick_read_diff_mv", "ntf_zero", "search_passes"]
+           "kick_read_diff_mv", "search_passes"]
 
 BEGIN = "<!-- section {name} -->"
 END = "<!-- end of section {name} -->"
@@ -134,8 +134,7 @@ def corner_section(corner, seeds, failed, minutes):
                         ("offset_mv", "Offset at the top plates, mV"),
                         ("kick_read_diff_mv", "Kick onto C3 when the imbalance is read, differential, mV"),
                         ("kick_read_cm_mv", "Kick onto C3 when the imbalance is read, common mode, mV"),
-                        ("kickback_mv", "Kick onto C3 after the decision, common mode, mV"),
-                        ("ntf_zero", "NTF zero")]:
+                        ("kickback_mv", "Kick onto C3 after the decision, common mode, mV")]:
         mean, sigma, low, high = statistics([v[name] for v in seeds.values()])
         rows.append(f"| {label} | {mean:.4g} | {sigma:.3g} | {low:.4g} | {high:.4g} |")
     lines += [

@@ -6,8 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from model.extract import (ExtractionError, expand, figures, flattened, integrated_noise, prepare, setting,
-                           spectrum, Setting)
+from model.extract import (INTEGRATOR_DECK, ExtractionError, expand, figures, flattened, integrated_noise, prepare,
+                           setting, spectrum, with_zero_frames, Setting)
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).resolve().parent.parent
@@ -101,3 +101,14 @@ def test_expand_inlines_the_project_includes():
 def test_expand_refuses_a_missing_include():
     with pytest.raises(ExtractionError):
         expand(".include $ROOT/benches/nosuch.spice\n")
+
+
+def test_model_bench_runs_the_zero_frames_with_mismatch():
+    text = with_zero_frames(INTEGRATOR_DECK.read_text())
+    assert ".param zero_frames = 1\n" in text
+    assert "{1 - MC_MM_SWITCH}" not in text
+
+
+def test_integrator_deck_without_the_zero_frames_switch_fails():
+    with pytest.raises(ExtractionError, match="zero_frames"):
+        with_zero_frames("Integrator\n.control\n.endc\n.end\n")

@@ -23,6 +23,7 @@ STAND_IN = """Integrator search stand-in
 .param voff={offset}
 .param level={v3}
 .param follow=0.93
+.csparam full_first_pass = {full}
 
 vdda vdda 0 1.8
 vcm vcm 0 0.9
@@ -75,12 +76,12 @@ def control_block():
 FIRING = "pwl(0 0 200n 0 200.1n 1.8 225n 1.8 225.1n 0 550n 0 550.1n 1.8 575n 1.8 575.1n 0)"
 
 
-def run_search(tmp_path, pair_ratio=14.0, offset=0.02, clock=FIRING):
+def run_search(tmp_path, pair_ratio=14.0, offset=0.02, clock=FIRING, full=1):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
     deck = tmp_path / "search.sp"
     deck.write_text(STAND_IN.format(residue=RESIDUE, pair_ratio=pair_ratio, offset=offset, v3=V3,
-                                    clock=clock,
+                                    clock=clock, full=full,
                                     control=control_block()))
     print(f"running the integrator search on a stand-in, pair ratio {pair_ratio}, offset {offset} V")
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True,
@@ -104,6 +105,16 @@ def test_search_finds_a_known_balance(tmp_path, pair_ratio, offset):
     assert figures["kickback_mv"] == pytest.approx(10, rel=1e-2)
     assert figures["search_step_uv"] < 1000
     assert figures["search_step_uv"] * figures["search_distance_mv"] < 25e3
+
+
+def test_mismatch_run_skips_the_zero_frames(tmp_path):
+    code, figures, log = run_search(tmp_path, full=0)
+    assert code == 0, log[-2000:]
+    assert figures["pair_ratio"] == pytest.approx(14.0, rel=2e-3)
+    assert figures["offset_mv"] == pytest.approx(20, abs=0.1)
+    assert "ntf_zero" not in figures
+    assert figures["kick_read_cm_mv"] == pytest.approx(10, rel=1e-2)
+    assert abs(figures["kick_read_diff_mv"]) < 0.01
 
 
 def test_balance_outside_the_bracket_fails(tmp_path):
