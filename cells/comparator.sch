@@ -105,8 +105,8 @@ C {devices/lab_pin.sym} 220 -620 0 1 {name=l20 sig_type=std_logic lab=vss}
 T {sets decision speed against energy} 140 -570 0 0 0.2 0.2 {}
 T {main pair} 100 -1060 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -1060 0 0 {name=MMP
-L=0.3
-W=1.0
+L=0.6
+W=2.0
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -121,10 +121,13 @@ C {devices/lab_pin.sym} 220 -1090 0 1 {name=l21 sig_type=std_logic lab=xp}
 C {devices/lab_pin.sym} 180 -1060 0 0 {name=l22 sig_type=std_logic lab=top_p}
 C {devices/lab_pin.sym} 220 -1030 0 1 {name=l23 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 220 -1060 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {one unit finger, the gain reference} 140 -1010 0 0 0.2 0.2 {}
+T {The finger is 2 by 0.6 um because g multiplies
+the integrator pair mismatch, which falls as
+1/sqrt(WL), at the main input, and its gate
+stays under a tenth of C3.} 140 -1010 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -1060 0 0 {name=MMN
-L=0.3
-W=1.0
+L=0.6
+W=2.0
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -139,11 +142,11 @@ C {devices/lab_pin.sym} 520 -1090 0 1 {name=l25 sig_type=std_logic lab=xn}
 C {devices/lab_pin.sym} 480 -1060 0 0 {name=l26 sig_type=std_logic lab=top_n}
 C {devices/lab_pin.sym} 520 -1030 0 1 {name=l27 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 520 -1060 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {one unit finger, the gain reference} 440 -1010 0 0 0.2 0.2 {}
+T {unit finger, gain reference} 440 -1010 0 0 0.2 0.2 {}
 T {integrator pair, p branch} 100 -1500 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -1500 0 0 {name=MIP1
-L=0.3
-W=1.0
+L=0.6
+W=2.0
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -160,8 +163,8 @@ C {devices/lab_pin.sym} 220 -1470 0 1 {name=l31 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 220 -1500 0 1 {name=l32 sig_type=std_logic lab=vss}
 T {unit finger, count sets g} 140 -1450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -1500 0 0 {name=MIP2
-L=0.3
-W=1.0
+L=0.6
+W=2.0
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -177,8 +180,8 @@ C {devices/lab_pin.sym} 480 -1500 0 0 {name=l34 sig_type=std_logic lab=c3_p}
 C {devices/lab_pin.sym} 520 -1470 0 1 {name=l35 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 520 -1500 0 1 {name=l36 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -1500 0 0 {name=MIP3
-L=0.3
-W=1.0
+L=0.6
+W=2.0
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -194,8 +197,8 @@ C {devices/lab_pin.sym} 780 -1500 0 0 {name=l38 sig_type=std_logic lab=c3_p}
 C {devices/lab_pin.sym} 820 -1470 0 1 {name=l39 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 820 -1500 0 1 {name=l40 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 -1500 0 0 {name=MIP4
-L=0.3
-W=1.0
+L=0.6
+W=2.0
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -211,8 +214,8 @@ C {devices/lab_pin.sym} 1080 -1500 0 0 {name=l42 sig_type=std_logic lab=c3_p}
 C {devices/lab_pin.sym} 1120 -1470 0 1 {name=l43 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1120 -1500 0 1 {name=l44 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 -1500 0 0 {name=MIP5
-L=0.3
-W=1.0
+L=0.6
+W=2.0
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -228,8 +231,8 @@ C {devices/lab_pin.sym} 1380 -1500 0 0 {name=l46 sig_type=std_logic lab=c3_p}
 C {devices/lab_pin.sym} 1420 -1470 0 1 {name=l47 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1420 -1500 0 1 {name=l48 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 -1500 0 0 {name=MIP6
-L=0.3
-W=1.0
+L=0.6
+W=2.0
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -245,8 +248,8 @@ C {devices/lab_pin.sym} 1680 -1500 0 0 {name=l50 sig_type=std_logic lab=c3_p}
 C {devices/lab_pin.sym} 1720 -1470 0 1 {name=l51 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1720 -1500 0 1 {name=l52 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 -1500 0 0 {name=MIP7
-L=0.3
-W=1.0
+L=0.6
+W=2.0
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -262,8 +265,8 @@ C {devices/lab_pin.sym} 1980 -1500 0 0 {name=l54 sig_type=std_logic lab=c3_p}
 C {devices/lab_pin.sym} 2020 -1470 0 1 {name=l55 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 2020 -1500 0 1 {name=l56 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2300 -1500 0 0 {name=MIP8
-L=0.3
-W=1.0
+L=0.6
+W=2.0
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -279,8 +282,8 @@ C {devices/lab_pin.sym} 2280 -1500 0 0 {name=l58 sig_type=std_logic lab=c3_p}
 C {devices/lab_pin.sym} 2320 -1470 0 1 {name=l59 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 2320 -1500 0 1 {name=l60 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -1760 0 0 {name=MIP9
-L=0.3
-W=1.0
+L=0.6
+W=2.0
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -296,8 +299,8 @@ C {devices/lab_pin.sym} 180 -1760 0 0 {name=l62 sig_type=std_logic lab=c3_p}
 C {devices/lab_pin.sym} 220 -1730 0 1 {name=l63 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 220 -1760 0 1 {name=l64 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -1760 0 0 {name=MIP10
-L=0.3
-W=1.0
+L=0.6
+W=2.0
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -313,8 +316,8 @@ C {devices/lab_pin.sym} 480 -1760 0 0 {name=l66 sig_type=std_logic lab=c3_p}
 C {devices/lab_pin.sym} 520 -1730 0 1 {name=l67 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 520 -1760 0 1 {name=l68 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -1760 0 0 {name=MIP11
-L=0.3
-W=1.0
+L=0.6
+W=2.0
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -330,8 +333,8 @@ C {devices/lab_pin.sym} 780 -1760 0 0 {name=l70 sig_type=std_logic lab=c3_p}
 C {devices/lab_pin.sym} 820 -1730 0 1 {name=l71 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 820 -1760 0 1 {name=l72 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 -1760 0 0 {name=MIP12
-L=0.3
-W=1.0
+L=0.6
+W=2.0
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -347,8 +350,8 @@ C {devices/lab_pin.sym} 1080 -1760 0 0 {name=l74 sig_type=std_logic lab=c3_p}
 C {devices/lab_pin.sym} 1120 -1730 0 1 {name=l75 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1120 -1760 0 1 {name=l76 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 -1760 0 0 {name=MIP13
-L=0.3
-W=1.0
+L=0.6
+W=2.0
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -364,8 +367,8 @@ C {devices/lab_pin.sym} 1380 -1760 0 0 {name=l78 sig_type=std_logic lab=c3_p}
 C {devices/lab_pin.sym} 1420 -1730 0 1 {name=l79 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1420 -1760 0 1 {name=l80 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 -1760 0 0 {name=MIP14
-L=0.3
-W=1.0
+L=0.6
+W=2.0
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -381,8 +384,8 @@ C {devices/lab_pin.sym} 1680 -1760 0 0 {name=l82 sig_type=std_logic lab=c3_p}
 C {devices/lab_pin.sym} 1720 -1730 0 1 {name=l83 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1720 -1760 0 1 {name=l84 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 -1760 0 0 {name=MIP15
-L=0.3
-W=1.0
+L=0.6
+W=2.0
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -399,8 +402,8 @@ C {devices/lab_pin.sym} 2020 -1730 0 1 {name=l87 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 2020 -1760 0 1 {name=l88 sig_type=std_logic lab=vss}
 T {integrator pair, n branch} 100 -2200 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -2200 0 0 {name=MIN1
-L=0.3
-W=1.0
+L=0.6
+W=2.0
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -417,8 +420,8 @@ C {devices/lab_pin.sym} 220 -2170 0 1 {name=l91 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 220 -2200 0 1 {name=l92 sig_type=std_logic lab=vss}
 T {unit finger, count sets g} 140 -2150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -2200 0 0 {name=MIN2
-L=0.3
-W=1.0
+L=0.6
+W=2.0
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -434,8 +437,8 @@ C {devices/lab_pin.sym} 480 -2200 0 0 {name=l94 sig_type=std_logic lab=c3_n}
 C {devices/lab_pin.sym} 520 -2170 0 1 {name=l95 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 520 -2200 0 1 {name=l96 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -2200 0 0 {name=MIN3
-L=0.3
-W=1.0
+L=0.6
+W=2.0
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -451,8 +454,8 @@ C {devices/lab_pin.sym} 780 -2200 0 0 {name=l98 sig_type=std_logic lab=c3_n}
 C {devices/lab_pin.sym} 820 -2170 0 1 {name=l99 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 820 -2200 0 1 {name=l100 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 -2200 0 0 {name=MIN4
-L=0.3
-W=1.0
+L=0.6
+W=2.0
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -468,8 +471,8 @@ C {devices/lab_pin.sym} 1080 -2200 0 0 {name=l102 sig_type=std_logic lab=c3_n}
 C {devices/lab_pin.sym} 1120 -2170 0 1 {name=l103 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1120 -2200 0 1 {name=l104 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 -2200 0 0 {name=MIN5
-L=0.3
-W=1.0
+L=0.6
+W=2.0
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -485,8 +488,8 @@ C {devices/lab_pin.sym} 1380 -2200 0 0 {name=l106 sig_type=std_logic lab=c3_n}
 C {devices/lab_pin.sym} 1420 -2170 0 1 {name=l107 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1420 -2200 0 1 {name=l108 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 -2200 0 0 {name=MIN6
-L=0.3
-W=1.0
+L=0.6
+W=2.0
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -502,8 +505,8 @@ C {devices/lab_pin.sym} 1680 -2200 0 0 {name=l110 sig_type=std_logic lab=c3_n}
 C {devices/lab_pin.sym} 1720 -2170 0 1 {name=l111 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1720 -2200 0 1 {name=l112 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 -2200 0 0 {name=MIN7
-L=0.3
-W=1.0
+L=0.6
+W=2.0
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -519,8 +522,8 @@ C {devices/lab_pin.sym} 1980 -2200 0 0 {name=l114 sig_type=std_logic lab=c3_n}
 C {devices/lab_pin.sym} 2020 -2170 0 1 {name=l115 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 2020 -2200 0 1 {name=l116 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2300 -2200 0 0 {name=MIN8
-L=0.3
-W=1.0
+L=0.6
+W=2.0
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -536,8 +539,8 @@ C {devices/lab_pin.sym} 2280 -2200 0 0 {name=l118 sig_type=std_logic lab=c3_n}
 C {devices/lab_pin.sym} 2320 -2170 0 1 {name=l119 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 2320 -2200 0 1 {name=l120 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -2460 0 0 {name=MIN9
-L=0.3
-W=1.0
+L=0.6
+W=2.0
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -553,8 +556,8 @@ C {devices/lab_pin.sym} 180 -2460 0 0 {name=l122 sig_type=std_logic lab=c3_n}
 C {devices/lab_pin.sym} 220 -2430 0 1 {name=l123 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 220 -2460 0 1 {name=l124 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -2460 0 0 {name=MIN10
-L=0.3
-W=1.0
+L=0.6
+W=2.0
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -570,8 +573,8 @@ C {devices/lab_pin.sym} 480 -2460 0 0 {name=l126 sig_type=std_logic lab=c3_n}
 C {devices/lab_pin.sym} 520 -2430 0 1 {name=l127 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 520 -2460 0 1 {name=l128 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -2460 0 0 {name=MIN11
-L=0.3
-W=1.0
+L=0.6
+W=2.0
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -587,8 +590,8 @@ C {devices/lab_pin.sym} 780 -2460 0 0 {name=l130 sig_type=std_logic lab=c3_n}
 C {devices/lab_pin.sym} 820 -2430 0 1 {name=l131 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 820 -2460 0 1 {name=l132 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 -2460 0 0 {name=MIN12
-L=0.3
-W=1.0
+L=0.6
+W=2.0
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -604,8 +607,8 @@ C {devices/lab_pin.sym} 1080 -2460 0 0 {name=l134 sig_type=std_logic lab=c3_n}
 C {devices/lab_pin.sym} 1120 -2430 0 1 {name=l135 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1120 -2460 0 1 {name=l136 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 -2460 0 0 {name=MIN13
-L=0.3
-W=1.0
+L=0.6
+W=2.0
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -621,8 +624,8 @@ C {devices/lab_pin.sym} 1380 -2460 0 0 {name=l138 sig_type=std_logic lab=c3_n}
 C {devices/lab_pin.sym} 1420 -2430 0 1 {name=l139 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1420 -2460 0 1 {name=l140 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 -2460 0 0 {name=MIN14
-L=0.3
-W=1.0
+L=0.6
+W=2.0
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -638,8 +641,8 @@ C {devices/lab_pin.sym} 1680 -2460 0 0 {name=l142 sig_type=std_logic lab=c3_n}
 C {devices/lab_pin.sym} 1720 -2430 0 1 {name=l143 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1720 -2460 0 1 {name=l144 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 -2460 0 0 {name=MIN15
-L=0.3
-W=1.0
+L=0.6
+W=2.0
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

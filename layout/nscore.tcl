@@ -2,6 +2,8 @@
 
 # Sizes that still change
 set integrator_fingers 15
+set finger_width 2.0
+set finger_length 0.6
 set pair_dummies 2
 set c2_unit 4.6
 set c3_unit 4.95
@@ -106,30 +108,45 @@ foreach {switch nmodel nwidth nlength pmodel pwidth plength} $switches {
     }
 }
 
-# Order the input pair in mirrored pairs from the outside in
-# Each mirrored pair takes its side order against the running centroid difference, which
-# cancels in groups of four (ABBA); an odd count per side leaves one pitch over the count.
+# Order the input pair in units of two fingers around a shared drain, mirrored from the outside in
+# Each mirrored pair of units takes its side order against the running centroid difference,
+# which cancels in groups of four units (ABBA). Every unit has tail at both ends, so the row
+# has tail on the axis and at its outer ends, where the dummies stand.
 set per_side [expr {$integrator_fingers + 1}]
-set sequence [lrepeat [expr {2 * $per_side}] {}]
+if {$per_side % 2} {error "nscore: the input row needs an even count of fingers in each half"}
+set units [expr {$per_side / 2}]
+set unit_sides [lrepeat [expr {2 * $units}] {}]
 set balance 0
-for {set i 0} {$i < $per_side} {incr i} {
+for {set i 0} {$i < $units} {incr i} {
     set left $i
-    set right [expr {2 * $per_side - 1 - $i}]
+    set right [expr {2 * $units - 1 - $i}]
     set arm [expr {$right - $left}]
     if {$balance > 0} {
-        lset sequence $left n; lset sequence $right p
+        lset unit_sides $left n; lset unit_sides $right p
         set balance [expr {$balance - $arm}]
     } else {
-        lset sequence $left p; lset sequence $right n
+        lset unit_sides $left p; lset unit_sides $right n
         set balance [expr {$balance + $arm}]
     }
 }
+set sequence {}
+foreach unit_side $unit_sides {lappend sequence $unit_side $unit_side}
+
+# Check the centroids at the drawn places, one pitch apart with the axis dummy between the halves
+set balance 0
+for {set position 0} {$position < 2 * $per_side} {incr position} {
+    set place [expr {$position < $per_side ? $position - $per_side : $position - $per_side + 1}]
+    incr balance [expr {[lindex $sequence $position] eq "p" ? $place : -$place}]
+}
+if {$balance != 0} {error "nscore: the sides of the input pair don't share a centroid"}
 puts "nscore: pair sides [join $sequence {}], centroid difference [expr {double($balance) / $per_side}] pitches"
 
-# Name the pair fingers, main fingers in the middle, dummies at both ends
+# Name the pair fingers, main fingers in the middle, dummies at both ends and on the axis
+# The dummies share the tail diffusion at the ends of the units, so they sit on tail and LVS
+# drops them as shorted.
 set pair_slots {}
 for {set i 0} {$i < $pair_dummies} {incr i} {
-    lappend devices DUML$i nfet_01v8 1.0 0.3 vss vss vss
+    lappend devices DUML$i nfet_01v8 $finger_width $finger_length tail tail tail
     lappend pair_slots DUML$i
 }
 set fingers(p) 0
@@ -144,13 +161,15 @@ for {set position 0} {$position < 2 * $per_side} {incr position} {
         set name XMI[string toupper $side][incr fingers($side)]
         set gate c3_$side
     }
-    lappend devices $name nfet_01v8 1.0 0.3 x$side $gate tail
+    lappend devices $name nfet_01v8 $finger_width $finger_length x$side $gate tail
     lappend pair_slots $name
 }
 for {set i 0} {$i < $pair_dummies} {incr i} {
-    lappend devices DUMR$i nfet_01v8 1.0 0.3 vss vss vss
+    lappend devices DUMR$i nfet_01v8 $finger_width $finger_length tail tail tail
     lappend pair_slots DUMR$i
 }
+lappend devices DUMC nfet_01v8 $finger_width $finger_length tail tail tail
+lappend pair_slots DUMC
 
 # Index the device table
 foreach {name model width length drain gate source} $devices {
@@ -233,30 +252,23 @@ foreach {row p_half n_half} $half_rows {
     }
 }
 
-# Share the diffusion of the input row: each boundary between two fingers is their common
-# tail when they belong to different sides, and their common drain otherwise
-set pair_side [lrange $sequence 0 [expr {$per_side - 1}]]
-set boundaries {}
-for {set k 0} {$k < $per_side - 1} {incr k} {
-    set here [lindex $pair_side $k]
-    set next [lindex $pair_side [expr {$k + 1}]]
-    lappend boundaries [expr {$here eq $next ? "x$here" : "tail"}]
+# Share the diffusion of the input row: the terminals from the axis outward alternate between
+# tail and the drain of the unit that they split, as the left half names them
+set terminals {}
+for {set d 0} {$d <= $per_side} {incr d} {
+    lappend terminals [expr {$d % 2 ? "x[lindex $sequence [expr {$per_side - $d}]]" : "tail"}]
 }
-set terminals [concat [list {}] $boundaries [list {}]]
-for {set k 0} {$k < $per_side} {incr k} {
-    set own x[lindex $pair_side $k]
-    set outer [lindex $terminals $k]
-    set inner [lindex $terminals [expr {$k + 1}]]
-    if {$outer eq ""} {set outer [expr {$inner eq "tail" ? $own : "tail"}]; lset terminals $k $outer}
-    if {$inner eq ""} {set inner [expr {$outer eq "tail" ? $own : "tail"}]; lset terminals [expr {$k + 1}] $inner}
-    if {[lsort [list $outer $inner]] ne [lsort [list tail $own]]} {
-        error "nscore: finger $k of the input row can't share its diffusion; choose another integrator_fingers"
+for {set d 0} {$d < $per_side} {incr d} {
+    set own x[lindex $sequence [expr {$per_side - 1 - $d}]]
+    if {[lsort [lrange $terminals $d [expr {$d + 1}]]] ne [lsort [list tail $own]]} {
+        error "nscore: finger $d of the input row can't share its diffusion"
     }
 }
 
 # Geometry in um
-set finger_pitch 0.59
-set centre_gap 0.6
+# Neighbouring fingers share one contact column, 0.29 um between their gates
+set finger_pitch [expr {$finger_length + 0.29}]
+set row_end [expr {($per_side + $pair_dummies + 0.5) * $finger_pitch + 0.145}]
 set row_n_pitch 2.2
 set row_n_pin 0.75
 set row_p_pitch 1.8
@@ -278,8 +290,11 @@ set ports {top_p top_n vcm comp_clk share_top share_c3 hold outp outn vdda vddd 
 set switch_gates {r3 r3_n r2 r2_n ns1 ns1_n ns2 ns2_n}
 
 # Heights: the input row's diffusion starts at zero, the rest follows from it
-set analog_levels {top_p 2.1 vcm 2.9 c3_n 3.7 c3_p 5.3 c2_p 6.9}
-set c2_hops {7.55 8.2}
+set analog_levels {}
+foreach {net above} {top_p 1.1 vcm 1.9 c3_n 2.7 c3_p 4.3 c2_p 5.9} {
+    lappend analog_levels $net [expr {$finger_width + $above}]
+}
+set c2_hops [list [expr {$finger_width + 6.55}] [expr {$finger_width + 7.2}]]
 set tail_levels {xn -0.55 xp -1.1 tail -2.0}
 set latch_levels {ln -5.25 lp_n -5.25 xp -5.95 outp -5.95 lp -6.65}
 set clock_levels {clk_b -11.35 clk_n -13.85 comp_clk -14.55}
@@ -288,8 +303,8 @@ set row_n_edge -3.4
 set row_n_tap -4.35
 set row_n_places {4.6 6.8 9.0}
 set tail_drop 3.1
-set drain_balance 1.37
-set latch_balance -0.78
+set drain_balance 1.02
+set latch_balance -0.70
 set row_p_edge -7.65
 set row_p_rail -10.15
 set row_p_places {1.8 7.2 9.0}
@@ -301,11 +316,11 @@ set logic_top_rail -18.55
 set switch_edge -1.6
 set switch_rail 1.2
 set gate_top -2.6
-set array_bottom 12.25
+set array_bottom [expr {$finger_width + 11.25}]
 
 # Widths in u, the distance from the axis
-set comparator_strap 13.4
-set switch_start 14.4
+set comparator_strap [expr {$row_end + 1.3}]
+set switch_start [expr {$comparator_strap + 1.0}]
 set feed_start 38.5
 set feed_pitch 0.7
 set ground_strap 44.5
@@ -553,54 +568,80 @@ snap internal
 cellname create nscore
 load nscore
 
-# Input row: one diffusion of fingers at 0.59 um sharing sources and drains
-# The columns of the shared terminals run down into the tail channel, the gates up into the
-# analog channel; the dummies at the outer end tie to a tap.
+# Input row: one diffusion across the axis, its fingers sharing sources and drains
+# The drain columns and the inner tail columns run down into the tail channel, the gates up
+# into the analog channel. A dummy on the axis and the dummies at both outer ends give every
+# finger the same neighbours. The dummies' gates and the tail columns beside them join a metal2
+# strap over the diffusion, so that no tail column runs down beside the drain crossover or past
+# the outer drain columns.
 puts "nscore: drawing the input row"
 dict for {net level} $analog_levels {set analog($net) $level}
 dict for {net level} $tail_levels {set tails($net) $level}
-set finger_origin [expr {0.5 + 0.155}]
-set gate_y 1.275
+set finger_origin [expr {$finger_width / 2.0 + 0.155}]
+set gate_y [expr {$finger_width + 0.275}]
+set strap_y [expr {$finger_width / 2.0}]
+set outer_terminal [expr {$per_side + $pair_dummies}]
+
+# Place a dummy and tie its gate down to the strap
+proc tie_dummy {name u} {
+    global device finger_origin gate_y strap_y
+    lassign $device($name) model width length
+    place [device_cell $model $width $length 1] [hx $u] $finger_origin
+    hrect metal1 [expr {$u - 0.17}] [expr {$gate_y - 0.13}] [expr {$u + 0.17}] [expr {$gate_y + 0.13}]
+    stack [hx $u] $gate_y 1 2
+    hrect metal2 [expr {$u - 0.15}] $strap_y [expr {$u + 0.15}] $gate_y
+}
+
+set side 1
+tie_dummy DUMC 0
 foreach half {-1 1} {
     set side $half
-    set names {}
-    for {set k 0} {$k < $per_side} {incr k} {
-        set position [expr {$side < 0 ? $k : 2 * $per_side - 1 - $k}]
-        lappend names [lindex $pair_slots [expr {$pair_dummies + $position}]]
-    }
-    for {set k 0} {$k < $per_side} {incr k} {
-        set u [expr {$centre_gap + 0.44 + ($per_side - 1 - $k) * $finger_pitch}]
-        set name [lindex $names $k]
+
+    # Place the fingers from the axis outward
+    for {set d 0} {$d < $per_side} {incr d} {
+        set u [expr {($d + 1) * $finger_pitch}]
+        set position [expr {$side < 0 ? $per_side - 1 - $d : $per_side + $d}]
+        set name [lindex $pair_slots [expr {$pair_dummies + $position}]]
         lassign $device($name) model width length drain gate source
         place [device_cell $model $width $length 1] [hx $u] $finger_origin
         hrect metal1 [expr {$u - 0.17}] [expr {$gate_y - 0.13}] [expr {$u + 0.17}] [expr {$gate_y + 0.13}]
         set net [expr {$side < 0 ? $gate : [mirror $gate]}]
         reach analog $net $u $gate_y 2 $analog($net) 3
-        set u_finger($k) $u
     }
 
-    # Run each shared column down to its track
-    for {set k 0} {$k <= $per_side} {incr k} {
-        if {$k < $per_side} {set u [expr {$u_finger($k) + 0.295}]} else {set u [expr {$u_finger([expr {$k - 1}]) - 0.295}]}
-        set net [lindex $terminals $k]
-        set level $tails($net)
-        hrect metal1 [expr {$u - 0.115}] $level [expr {$u + 0.115}] 0
-        via 1 [hx $u] $level y x
-        extend tail $net $u
-    }
-
-    # Tie the dummies to a tap at the outer end, and the tap to the comparator strap
-    set first [expr {$u_finger(0) + 1.2}]
+    # Place the dummies at the outer end
     for {set j 0} {$j < $pair_dummies} {incr j} {
-        set name [lindex $pair_slots [expr {$side < 0 ? $j : $pair_dummies + 2 * $per_side + $j}]]
-        lassign $device($name) model width length
-        place [device_cell $model $width $length 1] [hx [expr {$first + $j * $finger_pitch}]] $finger_origin
+        set name [lindex $pair_slots [expr {$side < 0 ? $pair_dummies - 1 - $j : $pair_dummies + 2 * $per_side + $j}]]
+        tie_dummy $name [expr {($per_side + 1 + $j) * $finger_pitch}]
     }
-    set last [expr {$first + ($pair_dummies - 1) * $finger_pitch}]
-    set tap_u [expr {$last + 0.44 + 0.6}]
-    tap vss [hx [expr {$tap_u - 0.25}]] 0.0 [hx [expr {$tap_u + 0.25}]] 1.0
-    hrect metal1 [expr {$first - 0.41}] 0.85 [expr {$tap_u + 0.25}] 1.39
+
+    # Run each inner column down to its track, and land the strap on the tail columns near its ends
+    for {set d 0} {$d <= $outer_terminal} {incr d} {
+        set u [expr {($d + 0.5) * $finger_pitch}]
+        set net [expr {$d <= $per_side ? [lindex $terminals $d] : "tail"}]
+        if {$d > 0 && $d < $per_side} {
+            hrect metal1 [expr {$u - 0.115}] $tails($net) [expr {$u + 0.115}] 0
+            via 1 [hx $u] $tails($net) y x
+            extend tail $net $u
+        }
+        if {$net eq "tail" && ($d <= 2 || $d >= $per_side - 2)} {via 1 [hx $u] $strap_y y x}
+    }
+    hrect metal2 0 [expr {$strap_y - 0.15}] [expr {2.5 * $finger_pitch}] [expr {$strap_y + 0.15}]
+    hrect metal2 [expr {($per_side - 1.5) * $finger_pitch}] [expr {$strap_y - 0.15}] \
+        [expr {($outer_terminal + 0.5) * $finger_pitch}] [expr {$strap_y + 0.15}]
+
+    # Tie the substrate at the outer end to the comparator strap
+    set tap_u [expr {$row_end + 0.6}]
+    tap vss [hx [expr {$tap_u - 0.25}]] 0.0 [hx [expr {$tap_u + 0.25}]] $finger_width
     hrect metal1 $tap_u 0.85 $comparator_strap 1.35
+
+    # Shield the drain track's end from the strap with a ground bar off the tap
+    # The balancing stub on the drain track must see nothing but its own net and the supplies.
+    set shield_start [expr {($per_side - 0.5) * $finger_pitch + 0.3}]
+    hrect metal1 $shield_start -0.55 [expr {$tap_u + 0.25}] -0.25
+    hrect metal1 [expr {$tap_u - 0.25}] -0.55 [expr {$tap_u + 0.25}] 0.5
+    hrect metal2 $shield_start -0.55 [expr {$tap_u + 0.25}] -0.25
+    via 1 [hx $tap_u] -0.4
 }
 
 # Tail channel: cross the drain tracks at the axis, join the tail track across it
