@@ -87,7 +87,7 @@ The same run printed these figures, which have no row of their own.
 | Comparator energy per decision at 1 mV, pJ | 0.37 | 0.32 | 0.47 | decision |
 | Comparator noise per decision at the main input, .noise estimate over the gm window, mV rms | 4.16 | 3.34 | 4.79 | model |
 
-ns_sine's lowest vcm at tt was 0.869 V. The layout of the core (layout/nscore.tcl) is 92.9 by 94.2 um, and doc/nscore_layout.png shows it.
+ns_sine's lowest vcm at tt was 0.869 V. The layout of the core (layout/nscore.tcl) is 92.9 by 95.2 um, and doc/nscore_layout.png shows it.
 
 ![nscore layout](doc/nscore_layout.png)
 

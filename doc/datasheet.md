@@ -55,7 +55,7 @@ Minimum, typical and maximum are taken over tt, ss_cold (ss, 1.71 V, -40 C, resi
 | Comparator noise per decision at the main input, estimate | 3.34 | 4.16 | 4.79 | | mV rms | extracted core, .noise at the mid-integration bias over the pairs' gm window, nominal devices, `make noise` on fd105f4 (doc/records/comparator_noise.md) |
 | Comparator noise per decision at the main input, S-curve | 3.71 | 4.71 | 5.37 | | mV rms | extracted core, transient with seeded pair noise, `make noise` on fd105f4 (doc/records/comparator_noise.md) |
 | Lowest vcm in a conversion run | 0.844 | 0.863 | 0.868 | | V | CI, extracted core |
-| Core area, comparator with integrator | | 8759 | | | um2 | CI, layout |
+| Core area, comparator with integrator | | 8852 | | | um2 | CI, layout |
 
 ## Power
 
@@ -128,7 +128,7 @@ These runs were made on commit f4ea386, with the first release's comparator nois
 
 ## Layout
 
-The drawn core holds the comparator, whose main pair and integrator pair share one common-centroid row of identical unit fingers with dummies, and the integrator's C2 and C3 units, interleaved with a ring of dummy units. It is drawn by layout/nscore.tcl in Magic and measures 92.9 by 94.2 um.
+The drawn core holds the comparator, whose main pair and integrator pair share one common-centroid row of identical 2 by 0.6 um unit fingers, and the integrator's C2 and C3 units, interleaved with a ring of dummy units. The row is one diffusion across the axis, with the fingers in pairs around a shared drain, a dummy finger on the axis and two at each end, so every finger has a finger on both sides. It is drawn by layout/nscore.tcl in Magic and measures 92.9 by 95.2 um.
 
 ![nscore layout](nscore_layout.png)
 
