@@ -105,7 +105,7 @@ C {devices/lab_pin.sym} 220 -620 0 1 {name=l20 sig_type=std_logic lab=vss}
 T {sets decision speed against energy} 140 -570 0 0 0.2 0.2 {}
 T {main pair} 100 -1060 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -1060 0 0 {name=MMP
-L=0.6
+L=0.7
 W=2.0
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -121,12 +121,11 @@ C {devices/lab_pin.sym} 220 -1090 0 1 {name=l21 sig_type=std_logic lab=xp}
 C {devices/lab_pin.sym} 180 -1060 0 0 {name=l22 sig_type=std_logic lab=top_p}
 C {devices/lab_pin.sym} 220 -1030 0 1 {name=l23 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 220 -1060 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {The finger is 2 by 0.6 um because g multiplies
-the integrator pair mismatch, which falls as
-1/sqrt(WL), at the main input, and its gate
-stays under a tenth of C3.} 140 -1010 0 0 0.2 0.2 {}
+T {Longer than the unit finger, because the
+larger kick on C3 lowers the integrator pair's
+share of the tail and g with it.} 140 -1010 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -1060 0 0 {name=MMN
-L=0.6
+L=0.7
 W=2.0
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -142,7 +141,7 @@ C {devices/lab_pin.sym} 520 -1090 0 1 {name=l25 sig_type=std_logic lab=xn}
 C {devices/lab_pin.sym} 480 -1060 0 0 {name=l26 sig_type=std_logic lab=top_n}
 C {devices/lab_pin.sym} 520 -1030 0 1 {name=l27 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 520 -1060 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {unit finger, gain reference} 440 -1010 0 0 0.2 0.2 {}
+T {mirror of MMP} 440 -1010 0 0 0.2 0.2 {}
 T {integrator pair, p branch} 100 -1500 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -1500 0 0 {name=MIP1
 L=0.6
@@ -161,7 +160,8 @@ C {devices/lab_pin.sym} 220 -1530 0 1 {name=l29 sig_type=std_logic lab=xp}
 C {devices/lab_pin.sym} 180 -1500 0 0 {name=l30 sig_type=std_logic lab=c3_p}
 C {devices/lab_pin.sym} 220 -1470 0 1 {name=l31 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 220 -1500 0 1 {name=l32 sig_type=std_logic lab=vss}
-T {unit finger, count sets g} 140 -1450 0 0 0.2 0.2 {}
+T {Four times the old gate area halves the offset
+that g carries from this pair to the main input.} 140 -1450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -1500 0 0 {name=MIP2
 L=0.6
 W=2.0

@@ -4,9 +4,10 @@
 set integrator_fingers 15
 set finger_width 2.0
 set finger_length 0.6
+set main_length 0.7
 set pair_dummies 2
 set c2_unit 4.6
-set c3_unit 4.95
+set c3_unit 5.03
 
 # Switches: nfet model, W, L, then pfet model, W, L
 set switches {
@@ -157,11 +158,13 @@ for {set position 0} {$position < 2 * $per_side} {incr position} {
     if {$position == $middle || $position == $middle + 1} {
         set name XMM[string toupper $side]
         set gate top_$side
+        set length $main_length
     } else {
         set name XMI[string toupper $side][incr fingers($side)]
         set gate c3_$side
+        set length $finger_length
     }
-    lappend devices $name nfet_01v8 $finger_width $finger_length x$side $gate tail
+    lappend devices $name nfet_01v8 $finger_width $length x$side $gate tail
     lappend pair_slots $name
 }
 for {set i 0} {$i < $pair_dummies} {incr i} {
@@ -268,7 +271,21 @@ for {set d 0} {$d < $per_side} {incr d} {
 # Geometry in um
 # Neighbouring fingers share one contact column, 0.29 um between their gates
 set finger_pitch [expr {$finger_length + 0.29}]
-set row_end [expr {($per_side + $pair_dummies + 0.5) * $finger_pitch + 0.145}]
+set main_extra [expr {$main_length - $finger_length}]
+if {$main_extra < 0} {error "nscore: the main finger must not be shorter than the unit finger"}
+set row_end [expr {($per_side + $pair_dummies + 0.5) * $finger_pitch + $main_extra + 0.145}]
+
+# Place finger d and contact column k of a half, counted from the axis
+# The longer main finger, innermost, widens its own two gaps, so that every shared column stays
+# at the contact distance from both of its gates.
+proc finger_u {d} {
+    global finger_pitch main_extra
+    return [expr {($d + 1) * $finger_pitch + ($d >= 1 ? $main_extra : $main_extra / 2.0)}]
+}
+proc column_u {k} {
+    global finger_pitch main_extra
+    return [expr {($k + 0.5) * $finger_pitch + ($k >= 1 ? $main_extra : 0)}]
+}
 set row_n_pitch 2.2
 set row_n_pin 0.75
 set row_p_pitch 1.8
@@ -599,7 +616,7 @@ foreach half {-1 1} {
 
     # Place the fingers from the axis outward
     for {set d 0} {$d < $per_side} {incr d} {
-        set u [expr {($d + 1) * $finger_pitch}]
+        set u [finger_u $d]
         set position [expr {$side < 0 ? $per_side - 1 - $d : $per_side + $d}]
         set name [lindex $pair_slots [expr {$pair_dummies + $position}]]
         lassign $device($name) model width length drain gate source
@@ -612,12 +629,12 @@ foreach half {-1 1} {
     # Place the dummies at the outer end
     for {set j 0} {$j < $pair_dummies} {incr j} {
         set name [lindex $pair_slots [expr {$side < 0 ? $pair_dummies - 1 - $j : $pair_dummies + 2 * $per_side + $j}]]
-        tie_dummy $name [expr {($per_side + 1 + $j) * $finger_pitch}]
+        tie_dummy $name [finger_u [expr {$per_side + $j}]]
     }
 
     # Run each inner column down to its track, and land the strap on the tail columns near its ends
     for {set d 0} {$d <= $outer_terminal} {incr d} {
-        set u [expr {($d + 0.5) * $finger_pitch}]
+        set u [column_u $d]
         set net [expr {$d <= $per_side ? [lindex $terminals $d] : "tail"}]
         if {$d > 0 && $d < $per_side} {
             hrect metal1 [expr {$u - 0.115}] $tails($net) [expr {$u + 0.115}] 0
@@ -626,9 +643,9 @@ foreach half {-1 1} {
         }
         if {$net eq "tail" && ($d <= 2 || $d >= $per_side - 2)} {via 1 [hx $u] $strap_y y x}
     }
-    hrect metal2 0 [expr {$strap_y - 0.15}] [expr {2.5 * $finger_pitch}] [expr {$strap_y + 0.15}]
-    hrect metal2 [expr {($per_side - 1.5) * $finger_pitch}] [expr {$strap_y - 0.15}] \
-        [expr {($outer_terminal + 0.5) * $finger_pitch}] [expr {$strap_y + 0.15}]
+    hrect metal2 0 [expr {$strap_y - 0.15}] [column_u 2] [expr {$strap_y + 0.15}]
+    hrect metal2 [column_u [expr {$per_side - 2}]] [expr {$strap_y - 0.15}] \
+        [column_u $outer_terminal] [expr {$strap_y + 0.15}]
 
     # Tie the substrate at the outer end to the comparator strap
     set tap_u [expr {$row_end + 0.6}]
@@ -637,7 +654,7 @@ foreach half {-1 1} {
 
     # Shield the drain track's end from the strap with a ground bar off the tap
     # The balancing stub on the drain track must see nothing but its own net and the supplies.
-    set shield_start [expr {($per_side - 0.5) * $finger_pitch + 0.3}]
+    set shield_start [expr {[column_u [expr {$per_side - 1}]] + 0.3}]
     hrect metal1 $shield_start -0.55 [expr {$tap_u + 0.25}] -0.25
     hrect metal1 [expr {$tap_u - 0.25}] -0.55 [expr {$tap_u + 0.25}] 0.5
     hrect metal2 $shield_start -0.55 [expr {$tap_u + 0.25}] -0.25
