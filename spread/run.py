@@ -195,6 +195,70 @@ def write_section(record, name, title, commit, command, corner_lines, schematic)
     record.write_text(text)
 
 
+def section_seeds(text, name, corner):
+    """Each seed's g and offset from one corner of a section that this script wrote."""
+    begin, end = BEGIN.format(name=name), END.format(name=name)
+    if begin not in text or end not in text:
+        raise InputError(f"the record has no section {name}")
+    body = text.split(begin, 1)[1].split(end, 1)[0]
+    if f"### {corner}\n" not in body:
+        raise InputError(f"section {name} has no corner {corner}")
+    part = body.split(f"### {corner}\n", 1)[1].split("\n### ", 1)[0]
+    seeds = {}
+    for seed, gain, _, offset in re.findall(r"^\| (\d+) \| (\S+) \| (\S+) \| (\S+) \| \S+ \|$", part, re.M):
+        seeds[int(seed)] = (float(gain), float(offset))
+    if len(seeds) < 3:
+        raise InputError(f"section {name} at {corner} lists {len(seeds)} seeds, too few to compare")
+    return seeds
+
+
+def compare_section(record, first, second, corner):
+    """Compare two designs run on the same seeds: spread ratio and seed-by-seed correlation."""
+    from scipy import stats
+
+    text = record.read_text()
+    a, b = section_seeds(text, first, corner), section_seeds(text, second, corner)
+    common = sorted(set(a) & set(b))
+    if len(common) < 3:
+        raise InputError(f"{first} and {second} share {len(common)} seeds at {corner}")
+    lines = [f"### {first} against {second} at {corner}", "",
+             f"{len(common)} seeds run on both. The F test asks whether the two sigmas differ (two-sided), and the "
+             f"correlation whether a seed draws the same die on both.", "",
+             "| Figure | Sigma, first | Sigma, second | Ratio of variances | F test p | Correlation | Its p |",
+             "|---|---|---|---|---|---|---|"]
+    for index, label in [(0, "g"), (1, "Offset, mV")]:
+        x = [a[seed][index] for seed in common]
+        y = [b[seed][index] for seed in common]
+        sx, sy = statistics(x)[1], statistics(y)[1]
+        ratio = sy ** 2 / sx ** 2
+        df = len(common) - 1
+        tail = stats.f.sf(ratio, df, df) if ratio >= 1 else stats.f.cdf(ratio, df, df)
+        r, r_p = stats.pearsonr(x, y)
+        lines.append(f"| {label} | {sx:.3g} | {sy:.3g} | {ratio:.2f} | {min(1.0, 2 * tail):.3f} | {r:+.2f} | {r_p:.2f} |")
+    low = [seed for seed in common if min(a[seed][0], b[seed][0]) < 11.0]
+    if low:
+        lines += ["", "Seeds with g under 11 on either design (g first, then second): "
+                  + ", ".join(f"{seed} ({a[seed][0]:.2f}, {b[seed][0]:.2f})" for seed in low) + "."]
+    return lines
+
+
+def write_compare(record, name, title, command, corner_lines):
+    """Replace one comparison section of the record and keep the others."""
+    text = record.read_text()
+    begin, end = BEGIN.format(name=name), END.format(name=name)
+    body = [begin, f"## {title}", "", f"Made by `{command}` from the sections above, with no simulation.", ""]
+    for lines in corner_lines:
+        body += lines + [""]
+    body.append(end)
+    section = "\n".join(body)
+    if begin in text:
+        head, rest = text.split(begin, 1)
+        text = head + section + rest.split(end, 1)[1]
+    else:
+        text = text.rstrip("\n") + "\n\n" + section + "\n"
+    record.write_text(text)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Run the integrator bench over many seeds and record "
                                      "the spread of g and of the offset.")
@@ -207,6 +271,8 @@ def main(argv=None):
     parser.add_argument("--title", default="The core")
     parser.add_argument("--commit", default="an unnamed commit")
     parser.add_argument("--schematic", action="store_true", help="simulate the core from its schematic")
+    parser.add_argument("--compare", nargs=2, metavar="SECTION",
+                        help="compare two sections of the record seed by seed, without simulating")
     parser.add_argument("--reuse", action="store_true",
                         help="read the run folders under --out without simulating again")
     args = parser.parse_args(argv)
@@ -217,6 +283,16 @@ def main(argv=None):
             raise InputError(f"--jobs must be at least 1, not {args.jobs}")
         if not re.fullmatch(r"[\w-]+", args.section):
             raise InputError(f"--section {args.section!r} may hold letters, digits, _ and - only")
+        if args.compare:
+            if not args.record.exists():
+                raise InputError(f"{args.record} does not exist")
+            first, second = args.compare
+            corner_lines = [compare_section(args.record, first, second, corner) for corner in args.corners]
+            command = (f"python3 spread/run.py --compare {first} {second} --section {args.section} "
+                       f"--corners {' '.join(args.corners)}")
+            write_compare(args.record, args.section, args.title, command, corner_lines)
+            report(f"wrote section {args.section} of {args.record}")
+            return 0
         known = {"tt", "ss_cold", "ff_hot"}
         for corner in args.corners:
             if corner not in known:
