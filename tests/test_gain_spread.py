@@ -32,7 +32,7 @@ def test_record_gives_the_spread_and_the_shares_outside(tmp_path):
                         "--record", str(record), "--section", "trial"])
     text = record.read_text()
     assert code == 0
-    assert "| 1.315 | 10 | 13 |" in text
+    assert "| 1.31 | 10 | 13 |" in text
     assert "1 of 4 seeds outside it (25.0%)" in text
     assert "1 of 4 seeds beyond the test-mode margin of 86.8 mV (25.0%)" in text
 
