@@ -140,8 +140,8 @@ The first release, with the core drawn and every row met, was reviewed against t
    * - V3
      - The main pair, which sets g, sits on diffusion ends. Each half of the input row is a diffusion of its own on either side of a 0.6 um gap, with the two main fingers innermost, while 14 of the 15 integrator fingers of each side stand inside. A 5 to 10% current shift at the ends would take the lowest sample, 11.87 at ss_cold, to 10.7 to 11.3.
      - medium-low
-     - Not fixed yet. A redraw as one diffusion across the axis, with a dummy on the axis and two at each end and the fingers in drain-sharing pairs ordered ABBA, passed DRC, LVS and the decision row, and the extracted MIM positions showed that C2 and C3 already share their centroids. With it, though, the fixed-seed samples 3 to 5 put g under the limit, so it was not kept. The failure note on the gain samples of the redrawn input row has the figures, and signoff/pending lists the row.
-     - integrator bench in the CI attempt on commit 5952acc, with the redrawn core. Result: nominal g 12.79, 12.87 and 12.56 at tt, ss_cold and ff_hot, but samples 3 to 5 gave pair ratios 12 to 21% low and g of 10.47 at tt sample 4, 10.40 at ss_cold sample 3 and 10.09 at ss_cold sample 4, against the 10.5 limit.
+     - Fixed with the resize of the pairs (W5, W6). The row is one diffusion across the axis, with a dummy on the axis and two at each end, and the fingers stand in drain-sharing units of two ordered ABBA, so tail lies on the axis and at both ends and every dummy sits on tail. Each main and integrator finger has a finger on both sides. The earlier redraw's low samples were the luck of the draw, not a fault of the row (the failure note on the gain samples of the redrawn input row).
+     - ``signoff run signoff/nscore.toml`` on commit 6623a64, and the spread record (Spread of the core's gain and offset in the records folder, extracted core). Result: DRC and LVS clean, decision time 0.88, 1.54 and 1.10 ns at ff_hot, ss_cold and tt, the planted finger fault still fails LVS. Over the same 40 seeds at tt the kept row and the earlier redraw gave offset sigmas of 51.0 and 68.9 mV, an F test p of 0.063, and seed-by-seed correlations of -0.11 for g and +0.04 for the offset. The redrawn row of the resized core gives g of 12.87 (sigma 0.35) at tt and 12.70 (0.41) at ss_cold over 40 seeds.
    * - V4
      - The agreement row compares 5 averages of 8 samples, half a cycle of 25 kHz. A difference of 0.15 LSB rms that fell in band would cap SNDR near 55 to 60 dB, so the model was checked only above its own floor.
      - medium
@@ -192,3 +192,29 @@ The changes after commit fd1e156 were reviewed for whether the noise, agreement 
      - medium
      - The three phases come from the kit's integrated clock gate, sky130_fd_sc_hd__dlclkp_1, whose latch and AND share one clock pin, with the inverted clock for comp_clk and share_c3. The RTL instantiates the cell, and the logic benches and d_cosim simulate the kit's own functional model of it. The flow bench checks the hold of each inverted gate against the edge that opens its latch, times rst_n through the flip-flops' set and reset, and fails unless the routed netlist holds exactly the three cells on their phases. A pulse under way when rst_n falls runs to its normal end, and the logic bench resets the block in every half cycle of the frame and checks that no pulse is cut or starts in reset.
      - flow bench and logic benches in CI, and ``tests/test_flow_report.py`` on a recorded report. Result: in the flow run of commit 8757a49 the setup margins are 11.89 ns or more, and the hold margins 1.016, 2.098 and 1.180 ns at slow and 0.203, 0.514 and 0.257 ns at fast for comp_clk, share_top and share_c3. The flow's worst setup slack is 2.32 ns and its worst hold slack 0.093 ns. The logic bench caught a pulse in progress at reset for every phase, with no failure, while the old RTL gave 189 failures. logic_gating_hold is gone from signoff/pending.
+
+Review of the core's gain and offset
+------------------------------------
+
+The core's g and offset were reviewed on commit fd1e156 over 40 mismatch seeds, before the CDAC is drawn, because every converter row and the CDAC's trim rest on them. Two findings came with a failing case, and each was repaired without easing a limit. The spread record holds every figure below, from ``make gain-spread`` on the extracted core with the other blocks from their schematics, at commit 672ea00 before the change and 6623a64 after it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its result
+   * - W5
+     - The gain row's five fixed seeds gave 11.87 to 14.13, but over 40 seeds g had a mean of 12.50 and a sigma of 0.84 at tt, and 12.47 and 1.05 at ss_cold, so mean minus three sigma reached 9.97 and 9.32, under the 10.5 limit. Five seeds cannot tell a core with 1% of its dies out of range from one with 3%, and a layout change that reorders the devices draws five new dies, which is how the earlier redraw of the input row failed its five seeds while the kept row passed.
+     - medium
+     - Each pair finger grew from 1 by 0.3 um to 2 by 0.6 um. The larger gates let the clock's kick pull C3 down 23 mV instead of 7 mV at tt, which starved the integrator pair and dropped g to 11.25, so the main fingers were lengthened to 0.7 um to centre g again, and the C3 units grew from 4.95 to 5.03 um to centre the zero. ``make gain-spread`` runs the integrator bench over 40 seeds at tt and ss_cold into the spread record, one section for each design, and compares two sections seed by seed.
+     - the spread record, and the integrator bench with nominal devices at commit 6623a64. Result: g has a mean of 12.87 and a sigma of 0.35 at tt (11.83 to 13.91 at three sigma) and 12.70 and 0.41 at ss_cold (11.46 to 13.94), with every seed inside 12.04 to 13.63 and 11.69 to 13.59. With nominal devices g is 12.84, 12.67 and 12.68 and the zero 0.901, 0.903 and 0.900 at tt, ss_cold and ff_hot.
+   * - W6
+     - The offset at the top plates spread by 51.0 mV sigma at tt and 50.3 mV at ss_cold, against the plan's 30 mV. Test mode holds the integrator in reset, so the whole offset shifts the raw codes, and the test-mode inputs reach codes 13 and 242, 86.8 mV at the top plates from the ends of the range. Three of the 40 seeds at tt went beyond that (7.5%, 10.1% by the normal fit), so a production test with those inputs would clip on those dies.
+     - medium
+     - The same resize. In the kit's models each nfet_01v8 instance draws one threshold shift of 3.356 mV/sqrt(W L) times three geometry factors, 10.6 mV for the old finger and 3.8 mV for the new one, and the integrator pair's part reaches the main input times the pair ratio. That predicts 57 mV before and 21 mV after. The kick's differential part, which adds to the integrator pair's input during the decision, is printed by the integrator bench beside its common mode.
+     - the spread record. Result: the offset sigma is 22.1 mV at tt (90% bounds 18.6 to 27.2) and 21.5 mV at ss_cold (18.2 to 26.5), so three sigma about the mean spans -67.5 to 64.9 mV and -65.7 to 63.3 mV, inside the 86.8 mV margin, and no seed goes beyond it. When the imbalance is read the kick's differential part is -0.30 mV on average and 0.62 mV at most, under the plan's 3 mV. Its common mode is 23 mV then and 52 mV after the decision, which the plan's 3 mV does not cover, but it is harmless because C3 floats through the conversion and takes its charge back when the comparator resets, as the zero over eight firings (0.900 to 0.903) shows. Its effect on the pair's share is inside g, which the longer main fingers centred. The decision bench of the converter gives 0.929, 1.615 and 1.157 ns and 0.745, 0.517 and 0.614 pJ at ff_hot, ss_cold and tt (signoff sim at commit 17c5172), against 0.47, 0.32 and 0.37 pJ before, so the energy at tt exceeds the plan's 0.6 pJ by 2%. The model bench's noise estimate at tt fell from 4.16 to 3.11 mV.
+

@@ -23,7 +23,7 @@ Colshape is an 8-bit fully passive noise-shaping SAR ADC for SKY130, made for on
 | sampler | cells/sampler.sch | Input transmission gates, top-plate switches, vcm divider with MIM decoupling, delayed bottom-plate phase samp_late |
 | cdac | cells/cdac.sch | One side of the 4 + 4 split array of 50 fF cap_mim_m3_1 units, bridge capacitor, break-before-make bit cells |
 | integrator | cells/integrator.sch | C2 and C3 per side, switches ns1, ns2, r2 and r3, one non-overlap generator |
-| comparator | cells/comparator.sch | StrongARM with the main pair and the integrator pair in identical unit fingers |
+| comparator | cells/comparator.sch | StrongARM with a main pair of one finger and an integrator pair of 15 fingers a side, 2 by 0.6 um, the main finger 0.7 um long |
 | nscore | cells/nscore.sch, layout/nscore.tcl | Comparator with integrator, the drawn core, simulated from its extracted layout |
 | srlatch | cells/srlatch.sch | NAND latch that holds each decision |
 | colshape | adc/colshape.spice | The converter top, with the logic in d_cosim behind XSPICE bridges |
@@ -87,7 +87,7 @@ The same run printed these figures, which have no row of their own.
 | Comparator energy per decision at 1 mV, pJ | 0.37 | 0.32 | 0.47 | decision |
 | Comparator noise per decision at the main input, .noise estimate over the gm window, mV rms | 4.16 | 3.34 | 4.79 | model |
 
-ns_sine's lowest vcm at tt was 0.869 V. The layout of the core (layout/nscore.tcl) is 92.9 by 95.2 um, and doc/nscore_layout.png shows it.
+ns_sine's lowest vcm at tt was 0.869 V. The layout of the core (layout/nscore.tcl) is 92.9 by 95.8 um, and doc/nscore_layout.png shows it.
 
 ![nscore layout](doc/nscore_layout.png)
 

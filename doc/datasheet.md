@@ -128,7 +128,7 @@ These runs were made on commit f4ea386, with the first release's comparator nois
 
 ## Layout
 
-The drawn core holds the comparator, whose main pair and integrator pair share one common-centroid row of identical 2 by 0.6 um unit fingers, and the integrator's C2 and C3 units, interleaved with a ring of dummy units. The row is one diffusion across the axis, with the fingers in pairs around a shared drain, a dummy finger on the axis and two at each end, so every finger has a finger on both sides. It is drawn by layout/nscore.tcl in Magic and measures 92.9 by 95.2 um.
+The drawn core holds the comparator, whose main pair and integrator pair share one common-centroid row of 2 by 0.6 um fingers, and the integrator's C2 and C3 units, interleaved with a ring of dummy units. The main fingers are 0.7 um long, so that g stays near 13 against the kick of the clock onto C3, and the two gaps beside each of them are 0.1 um wider. The row is one diffusion across the axis, with the fingers in pairs around a shared drain, a dummy finger on the axis and two at each end, so every finger has a finger on both sides. It is drawn by layout/nscore.tcl in Magic and measures 92.9 by 95.8 um.
 
 ![nscore layout](nscore_layout.png)
 
