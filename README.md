@@ -98,7 +98,7 @@ Every row is judged on one bench, at the corners and mismatch samples that the l
 | Bench | Configuration | What it measures | Rows | Corners and samples | Minutes a run |
 |---|---|---|---|---|---|
 | model | colshape | a, g, the offset and the bit weights from the integrator and cdac decks, the comparator's .noise estimate at its mid-integration bias, then the loop model's SNDR on a 65,536-sample record | sndr, sndr_stretch | tt, ss_cold, ff_hot, 5 samples each | 1.4 to 1.9 |
-| integrator | colshape | Two balance searches of the comparator at residues of +10 and -10 LSB on C3, with the sampler and both CDAC sides, for g, the NTF zero, the offset and the kickback. Each search starts at its nominal balance, steps along the nominal slope, then takes secant steps until the next one is under 1 mV and its error under about 10 uV, in two to four passes of one ngspice run | integrator_gain, ntf_zero | 5 samples at each corner for the gain, nominal devices at each corner for the zero | 0.8 to 1.2, and 0.9 to 1.5 with the polarity fault |
+| integrator | colshape | Two balance searches of the comparator at residues of +10 and -10 LSB on C3, with the sampler and both CDAC sides, for g, the offset and the kick onto C3, then with nominal devices two frames of eight firings for the NTF zero. Each search starts at its nominal balance, steps along the nominal slope, then takes secant steps until the next one is under 1 mV and its error under about 10 uV, in two to four passes of one ngspice run. A mismatch sample skips the zero frames, because the zero row holds at nominal devices, while the model bench runs them at every sample | integrator_gain, ntf_zero | 5 samples at each corner for the gain, nominal devices at each corner for the zero | 0.8 to 1.2, and 0.9 to 1.5 with the polarity fault |
 | decision | colshape | Clock edge to the SR latch's decision at 1 mV of each sign, and the energy per decision | decision_time | tt, ss_cold, ff_hot | under 0.1 |
 | cdac | colshape | Each bit's weight on one CDAC side with its estimated parasitics, the LSB array against binary, and the settling | lsb_array_weight | tt, ss_cold, ff_hot | 0.4 to 0.5 |
 | testmode | colshape | Whole converter in test mode, eight DC inputs from code 13 to code 242, one conversion each after a warm-up | testmode_error, testmode_offset | tt, ss_cold, ff_hot | 3.4 to 4.2 |
@@ -123,7 +123,7 @@ make test
 
 `make sim` builds every netlist, the core's layout (build/gds/nscore.gds, drawn by layout/nscore.tcl in Magic) and the logic, runs the whole converter in noise-shaping mode on an in-band sine at the typical corner, and prints the codes, their 8-sample averages against the ideal code, and the analog power. `make test` runs pytest and `signoff run` on every configuration in signoff/, and prints the pending list. CI runs `make test` through .ci/run.
 
-Five longer checks stay out of CI, and each writes its results into doc/. `make crossings` runs each block's shortest bench at four crossing corners (doc/crossings.md), and `make tolerance` runs every deck that holds the comparator, the core's own decision deck too, again at a tenth of its reltol and half its time step and compares the codes or the main figure (doc/tolerance.md). A run of some benches only writes its table under build/tolerance/. `make records` runs the model's long records from the model bench's parameters files in doc/records: SNDR against input level and against g, the static linearity of the weights, the spectra at tt and at the worst sample, the NTF and the noise budget. It also runs the loop on 1000 sets of CDAC weights drawn from the MIM mismatch of the schematic's units, dummy and bridge, with a, g, the offset and the noise of the worst sample (doc/records/weight_spread.md; `WORST_PARAMETERS=FILE` names another parameters file). Its plots need matplotlib (`python3 -m pip install matplotlib`), which CI does not install because no test imports it. `make noise` measures the comparator's noise per decision with a transient S-curve on the extracted core at tt, ss_cold and ff_hot, three corners side by side with seeded noise currents on the pairs, and sets it beside the model bench's `.noise` estimate over the pairs' gm window, split by device (doc/records/comparator_noise.md, 33 to 53 CPU-minutes a corner). `make agreement-record` runs the whole converter at tt (nominal devices, extracted core) against the model with its noise off on the same sampled inputs, in four runs of 256 samples started side by side on one core each. The runs convert coherent -1 dBFS sines in bins 1, 2 and 3 (7.8125, 15.625 and 23.4375 kHz) and in bin 1 again at 90 degrees (`AGREEMENT_RUNS`, as bin:phase pairs). Each run is its own `signoff sim` of agreement/agreement.toml, simulates 130 us with ns_sine's tolerance and step, and takes about 90 CPU-minutes. `make agreement-pool` then reads the four run folders and writes doc/records/agreement.md. It gives the in-band power of the code difference after a tapered DFT brick wall to 31.25 kHz, pooled over the runs with its 90% upper bound, the gain and delay between transistors and model, and the residual without the sine's tone, beside the noise that holds a -1 dBFS sine to 62 dB and the model's own noise. agreement/ lies outside signoff/ so that CI leaves it out. `make agreement-record AGREEMENT_SAMPLES=16` checks the tooling in four short runs of about 11 CPU-minutes each, and writes its file under build/agreement/samples16/. noise/ and agreement/ hold their configurations for the same reason.
+Six longer checks stay out of CI, and each writes its results into doc/. `make gain-spread` runs the integrator bench over 40 mismatch seeds at tt and ss_cold, eight at a time, and writes the mean, sigma and range of g and of the offset, the share of seeds outside the gain row and beyond the test-mode margin, and each seed's figures into one section of doc/records/gain_spread.md (`GAIN_SPREAD_SECTION`, `GAIN_SPREAD_SAMPLES`, `GAIN_SPREAD_CORNERS`). Other sections are kept, so the record holds the core before and after a change, and `python3 spread/run.py --compare A B` adds a seed-by-seed comparison of two sections. A run takes about 80 CPU-minutes. `make crossings` runs each block's shortest bench at four crossing corners (doc/crossings.md), and `make tolerance` runs every deck that holds the comparator, the core's own decision deck too, again at a tenth of its reltol and half its time step and compares the codes or the main figure (doc/tolerance.md). A run of some benches only writes its table under build/tolerance/. `make records` runs the model's long records from the model bench's parameters files in doc/records: SNDR against input level and against g, the static linearity of the weights, the spectra at tt and at the worst sample, the NTF and the noise budget. It also runs the loop on 1000 sets of CDAC weights drawn from the MIM mismatch of the schematic's units, dummy and bridge, with a, g, the offset and the noise of the worst sample (doc/records/weight_spread.md; `WORST_PARAMETERS=FILE` names another parameters file). Its plots need matplotlib (`python3 -m pip install matplotlib`), which CI does not install because no test imports it. `make noise` measures the comparator's noise per decision with a transient S-curve on the extracted core at tt, ss_cold and ff_hot, three corners side by side with seeded noise currents on the pairs, and sets it beside the model bench's `.noise` estimate over the pairs' gm window, split by device (doc/records/comparator_noise.md, 33 to 53 CPU-minutes a corner). `make agreement-record` runs the whole converter at tt (nominal devices, extracted core) against the model with its noise off on the same sampled inputs, in four runs of 256 samples started side by side on one core each. The runs convert coherent -1 dBFS sines in bins 1, 2 and 3 (7.8125, 15.625 and 23.4375 kHz) and in bin 1 again at 90 degrees (`AGREEMENT_RUNS`, as bin:phase pairs). Each run is its own `signoff sim` of agreement/agreement.toml, simulates 130 us with ns_sine's tolerance and step, and takes about 90 CPU-minutes. `make agreement-pool` then reads the four run folders and writes doc/records/agreement.md. It gives the in-band power of the code difference after a tapered DFT brick wall to 31.25 kHz, pooled over the runs with its 90% upper bound, the gain and delay between transistors and model, and the residual without the sine's tone, beside the noise that holds a -1 dBFS sine to 62 dB and the model's own noise. agreement/ lies outside signoff/ so that CI leaves it out. `make agreement-record AGREEMENT_SAMPLES=16` checks the tooling in four short runs of about 11 CPU-minutes each, and writes its file under build/agreement/samples16/. noise/ and agreement/ hold their configurations for the same reason.
 
 ## Open items
 
