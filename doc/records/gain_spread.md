@@ -142,13 +142,13 @@ The test-mode margin is 13 codes of 7.03 mV at the input, 86.8 mV at the top pla
 <!-- section redraw-edcde10 -->
 ## The input row of edcde10 on the same core
 
-Run: `make gain-spread GAIN_SPREAD_SECTION=redraw-edcde10 GAIN_SPREAD_SAMPLES=40 GAIN_SPREAD_CORNERS="tt"` on bfc7806 (672ea00 with layout/nscore.tcl of edcde10), the integrator bench (extracted core, the other blocks from their schematics) through `signoff sim`. Seeds 1 to 5 are the seeds of the rows in CI.
+Run: `make gain-spread GAIN_SPREAD_SECTION=redraw-edcde10 GAIN_SPREAD_SAMPLES=40 GAIN_SPREAD_CORNERS="tt"` on 672ea00 with layout/nscore.tcl of edcde10, the integrator bench (extracted core, the other blocks from their schematics) through `signoff sim`. Seeds 1 to 5 are the seeds of the rows in CI.
 
 The test-mode margin is 13 codes of 7.03 mV at the input, 86.8 mV at the top plates, which see 0.95 of an input. The gain row is 10.5 to 16.0.
 
 ### tt
 
-40 seeds, 7.2 minutes of wall time.
+40 seeds.
 
 | Figure | Mean | Sigma | Min | Max |
 |---|---|---|---|---|
