@@ -1,10 +1,10 @@
 # Static linearity of the CDAC weights
 
-These figures come from the model, not from the schematic or an extracted layout. They were made by `python3 -m model.records all --output doc/records --parameters doc/records/parameters_tt.toml` at commit d09f923.
+These figures come from the model, not from the schematic or an extracted layout. They were made by `python3 -m model.records all --output doc/records --parameters doc/records/parameters_tt.toml` at commit 99ac644.
 
 The parameters were read from doc/records/parameters_tt.toml (model bench at tt, nominal devices).
 
-Parameters: a = 0.09728, g = 12.74, C1 = 800.0 fF, C2 = 100.0 fF, C3 = 928.0 fF, top-plate gain 0.9501, comparator noise 4.16 mV rms (an estimate), offset -0.0376 mV, 27 C.
+Parameters: a = 0.09894, g = 12.84, C1 = 800.0 fF, C2 = 100.0 fF, C3 = 910.8 fF, top-plate gain 0.9501, comparator noise 3.11 mV rms (an estimate), offset 0.0515 mV, 27 C.
 
 Static transfer of the plain SAR (test mode) with the CDAC weights of the parameters, against the ideal code floor(128 + vd/LSB). The weights are scaled so that their sum spans full scale, because the references set it. In noise-shaping mode the loop drives the CDAC level towards the input, so while no code is missing each code's unshaped error is its INL with the sign reversed.
 

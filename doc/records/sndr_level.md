@@ -1,38 +1,38 @@
 # SNDR against input level
 
-These figures come from the model, not from the schematic or an extracted layout. They were made by `python3 -m model.records all --output doc/records --parameters doc/records/parameters_tt.toml` at commit d09f923.
+These figures come from the model, not from the schematic or an extracted layout. They were made by `python3 -m model.records all --output doc/records --parameters doc/records/parameters_tt.toml` at commit 99ac644.
 
 The parameters were read from doc/records/parameters_tt.toml (model bench at tt, nominal devices).
 
-Parameters: a = 0.09728, g = 12.74, C1 = 800.0 fF, C2 = 100.0 fF, C3 = 928.0 fF, top-plate gain 0.9501, comparator noise 4.16 mV rms (an estimate), offset -0.0376 mV, 27 C.
+Parameters: a = 0.09894, g = 12.84, C1 = 800.0 fF, C2 = 100.0 fF, C3 = 910.8 fF, top-plate gain 0.9501, comparator noise 3.11 mV rms (an estimate), offset 0.0515 mV, 27 C.
 
 Each point is a 65536-sample record of a sine of 163 cycles at 2 MS/s, windowed by the 7-term Blackman-Harris window, with noise seeds 2101 (sampling), 2102 (sharing) and 2103 (comparator).
 
-SNDR over 31.25 kHz of a coherent sine against its level. The highest SNDR is 74.53 dB at -1 dBFS.
+SNDR over 31.25 kHz of a coherent sine against its level. The highest SNDR is 74.93 dB at -1 dBFS.
 
 | Input (dBFS) | SNDR (dB) | SNDR, noise off (dB) |
 |---:|---:|---:|
-| -60 | 15.13 | 19.96 |
-| -57 | 18.22 | 26.52 |
-| -54 | 21.57 | 29.30 |
-| -51 | 24.89 | 35.80 |
-| -48 | 27.81 | 36.10 |
-| -45 | 30.55 | 38.96 |
-| -42 | 33.77 | 39.52 |
-| -39 | 36.90 | 44.49 |
-| -36 | 39.68 | 46.11 |
-| -33 | 42.56 | 49.80 |
-| -30 | 45.58 | 52.07 |
-| -27 | 48.40 | 55.74 |
-| -24 | 51.76 | 58.46 |
-| -21 | 54.69 | 63.59 |
-| -18 | 57.53 | 65.86 |
-| -15 | 60.45 | 70.79 |
-| -12 | 63.90 | 72.42 |
-| -9 | 66.76 | 76.79 |
-| -6 | 69.45 | 78.78 |
-| -3 | 72.89 | 83.20 |
-| -1 | 74.53 | 85.03 |
-| 0 | 62.45 | 63.14 |
+| -60 | 15.90 | 24.92 |
+| -57 | 19.25 | 23.76 |
+| -54 | 21.91 | 27.74 |
+| -51 | 25.14 | 31.95 |
+| -48 | 28.44 | 34.93 |
+| -45 | 31.20 | 39.50 |
+| -42 | 34.16 | 39.27 |
+| -39 | 37.30 | 44.23 |
+| -36 | 40.34 | 46.13 |
+| -33 | 42.95 | 50.30 |
+| -30 | 45.87 | 52.73 |
+| -27 | 48.95 | 55.84 |
+| -24 | 51.92 | 58.83 |
+| -21 | 55.16 | 64.06 |
+| -18 | 58.16 | 65.85 |
+| -15 | 60.95 | 71.09 |
+| -12 | 64.23 | 72.25 |
+| -9 | 67.27 | 76.99 |
+| -6 | 70.18 | 78.64 |
+| -3 | 73.29 | 83.54 |
+| -1 | 74.93 | 85.46 |
+| 0 | 62.56 | 63.06 |
 
 ![SNDR against input level](sndr_level.png)
