@@ -216,5 +216,5 @@ The core's g and offset were reviewed on commit fd1e156 over 40 mismatch seeds, 
      - The offset at the top plates spread by 51.0 mV sigma at tt and 50.3 mV at ss_cold, against the plan's 30 mV. Test mode holds the integrator in reset, so the whole offset shifts the raw codes, and the test-mode inputs reach codes 13 and 242, 86.8 mV at the top plates from the ends of the range. Three of the 40 seeds at tt went beyond that (7.5%, 10.1% by the normal fit), so a production test with those inputs would clip on those dies.
      - medium
      - The same resize. In the kit's models each nfet_01v8 instance draws one threshold shift of 3.356 mV/sqrt(W L) times three geometry factors, 10.6 mV for the old finger and 3.8 mV for the new one, and the integrator pair's part reaches the main input times the pair ratio. That predicts 57 mV before and 21 mV after. The kick's differential part, which adds to the integrator pair's input during the decision, is printed by the integrator bench beside its common mode.
-     - the spread record. Result: the offset sigma is 22.1 mV at tt (90% bounds 18.6 to 27.2) and 21.5 mV at ss_cold (18.2 to 26.5), so three sigma about the mean spans -67.5 to 64.9 mV and -65.7 to 63.3 mV, inside the 86.8 mV margin, and no seed goes beyond it. When the imbalance is read the kick's differential part is -0.30 mV on average and 0.62 mV at most, under the plan's 3 mV. Its common mode is 23 mV then and 52 mV after the decision, which the plan's 3 mV does not cover, but it is harmless because C3 floats through the conversion and takes its charge back when the comparator resets, as the zero over eight firings (0.900 to 0.903) shows. Its effect on the pair's share is inside g, which the longer main fingers centred. The decision bench of the converter gives 0.929, 1.615 and 1.157 ns and 0.745, 0.517 and 0.614 pJ at ff_hot, ss_cold and tt (signoff sim at commit 17c5172), against 0.47, 0.32 and 0.37 pJ before, so the energy at tt exceeds the plan's 0.6 pJ by 2%. The model bench's noise estimate at tt fell from 4.16 to 3.11 mV.
+     - the spread record. Result: the offset sigma is 22.1 mV at tt (90% bounds 18.6 to 27.2) and 21.5 mV at ss_cold (18.2 to 26.5), so three sigma about the mean spans -67.5 to 64.9 mV and -65.7 to 63.3 mV, inside the 86.8 mV margin, and no seed goes beyond it. When the imbalance is read the kick's differential part is -0.30 mV on average and 0.62 mV at most, under the plan's 3 mV. Its common mode is 23 mV then and 52 mV after the decision, which the plan's 3 mV does not cover, but it is harmless because C3 floats through the conversion and takes its charge back when the comparator resets, as the zero over eight firings (0.900 to 0.903) shows. Its effect on the pair's share is inside g, which the longer main fingers centred. The decision bench of the converter gives 0.929, 1.615 and 1.157 ns and 0.745, 0.517 and 0.614 pJ at ff_hot, ss_cold and tt (signoff sim at commit 17c5172), against 0.47, 0.32 and 0.37 pJ before, so the energy at tt exceeds the plan's 0.6 pJ by 2%. The noise per decision at tt fell from 4.16 to 3.11 mV by the model bench's estimate and from 4.71 to 3.23 mV by the S-curve (``make noise`` on commit 17c5172, 95% interval 2.58 to 4.04 mV), but the S-curve's fitted memory of the last decision grew from -0.75 to -8.2 mV and its ss_cold run stopped, which stands in signoff/pending. The integrator pair's gate is about 87 fF, 9.5% of the C3 node, from the operating point of one 2 by 0.6 um finger at 0.7 V gate-source (a scratch deck), under the plan's 10%.
 
