@@ -1,6 +1,6 @@
 # SNDR spread over the CDAC weights
 
-These figures come from the model, not from the schematic or an extracted layout. They were made by `python3 -m model.weight_spread --parameters doc/records/parameters_worst.toml --reference doc/records/parameters_tt.toml --output doc/records --jobs 2` at commit d09f923.
+These figures come from the model, not from the schematic or an extracted layout. They were made by `python3 -m model.weight_spread --parameters doc/records/parameters_worst.toml --reference doc/records/parameters_tt.toml --output doc/records --jobs 4` at commit 68707ba.
 
 The parameters were read from doc/records/parameters_worst.toml (model bench at ff_hot, mismatch sample 3).
 
@@ -10,23 +10,23 @@ SNDR over 31.25 kHz at -1 dBFS of 1000 sets of CDAC weights, drawn from the cap_
 
 | Figure | All noise | Noise off |
 |---|---:|---:|
-| Median SNDR (dB) | 73.04 | 79.03 |
-| 1st percentile (dB) | 69.03 | 70.66 |
-| Minimum (dB) | 67.55 | 68.84 |
+| Median SNDR (dB) | 73.30 | 78.89 |
+| 1st percentile (dB) | 69.10 | 70.63 |
+| Minimum (dB) | 67.66 | 68.74 |
 | Share below 62 dB | 0.0% | 0.0% |
 | Share below 68 dB | 0.1% | 0.0% |
-| Nominal drawn weights (dB) | 74.03 | 86.05 |
-| Own weights of the parameters file (dB) | 69.28 | 70.67 |
+| Nominal drawn weights (dB) | 74.22 | 85.61 |
+| Own weights of the parameters file (dB) | 69.37 | 70.68 |
 
 The sets with the lowest SNDR:
 
 | Set | SNDR (dB) | SNDR, noise off (dB) | Largest weight error (LSB) |
 |---:|---:|---:|---:|
-| 918 | 67.55 | 68.84 | 0.0651 |
-| 610 | 68.01 | 69.32 | 0.0535 |
-| 626 | 68.31 | 69.63 | 0.0528 |
-| 690 | 68.44 | 69.63 | 0.0543 |
-| 74 | 68.54 | 69.98 | 0.0580 |
+| 918 | 67.66 | 68.74 | 0.0651 |
+| 610 | 68.09 | 69.26 | 0.0535 |
+| 626 | 68.59 | 69.73 | 0.0528 |
+| 690 | 68.61 | 69.49 | 0.0543 |
+| 74 | 68.64 | 70.00 | 0.0580 |
 
 The drawn array has 4.85 by 4.85 um units, a 5.07 by 5.07 um bridge and 17.0 fF of fixed load on the LSB node (8.0 fF drawn, 9 fF estimated for the reset switch). Its nominal weights at tt, scaled to 16 units for bit 4, match the cdac bench's to within 0.2%:
 
@@ -42,6 +42,6 @@ The drawn array has 4.85 by 4.85 um units, a 5.07 by 5.07 um bridge and 17.0 fF 
 | b0 | 1.00052 | 1.00210 | -0.158% |
 | dummy | 1.00052 | 1.00222 | -0.170% |
 
-The Monte Carlo took 305 s of CPU time in 2 processes.
+The Monte Carlo took 327 s of CPU time in 4 processes.
 
 ![SNDR spread over the CDAC weights](weight_spread.png)
