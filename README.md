@@ -50,42 +50,44 @@ A code step is 1.8 V/256 of differential input, and the ideal code of an input v
 
 ## Results
 
-The figures below come from the CI run of commit d09f923 on a clean clone (`bash .ci/run`, which runs `signoff run` on signoff/colshape.toml and, on one core beside it, on signoff/nscore.toml). nscore, the drawn core, was simulated from its layout as Magic extracts it, with capacitance only. The sampler, both CDAC sides and the SR latch were simulated from their schematics, the CDAC with its estimated plate parasitics, so signoff calls every colshape.toml figure "schematic". The logic ran as RTL and through the OpenROAD flow. The SNDR rows come from the model, with a, g, the CDAC weights, the offset and the comparator's .noise estimate simulated by the model bench at the same corner and sample. doc/datasheet.md gathers every figure with its source. Rows that are missed or not built stand in signoff/pending. Every row of that run passed, both configurations ended SIGNOFF PASS, and its fault phase caught all three of colshape's planted faults and nscore's layout fault. The run took 39.9 minutes of wall time (spec phase 1594 s, fault phase 768 s). The same decks took 26.9 minutes in the CI run of commit 1adb868, and the unchanged integrator deck ran 1.35 to 1.6 times slower in this run, so the machine was slower, not the benches.
+The figures below come from the CI run of commit 6bc2ca7 on a clean clone (`bash .ci/run`, which runs `signoff run` on signoff/colshape.toml and, on one core beside it, on signoff/nscore.toml). nscore, the drawn core, was simulated from its layout as Magic extracts it, with capacitance only. The sampler, both CDAC sides and the SR latch were simulated from their schematics, the CDAC with its estimated plate parasitics, so signoff calls every colshape.toml figure "schematic". The logic ran as RTL and through the OpenROAD flow. The SNDR rows come from the model, with a, g, the CDAC weights, the offset and the comparator's .noise estimate simulated by the model bench at the same corner and sample. doc/datasheet.md gathers every figure with its source. Rows that are missed or not built stand in signoff/pending. Every row of that run passed, both configurations ended SIGNOFF PASS, and its fault phase caught all three of colshape's planted faults and nscore's layout fault. The run took 32.2 minutes of wall time (spec phase 1297 s, fault phase 599 s) and about 184 CPU-minutes, over the 30-minute bound that signoff/pending lists.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Source |
 |---|---|---|---|---|---|---|
 | ns_function_typical, LSB rms | at most 0.5 | 0.134 | | | ns_sine | extracted core |
-| analog_power, uW | at most 30 (stretch 15) | 13.82 | | | ns_sine | extracted core |
+| analog_power, uW | at most 30 (stretch 15) | 17.46 | | | ns_sine | extracted core |
 | ns_function, LSB | at most 0.5 | 0.107 | 0.170 | 0.107 | ns_dc | extracted core |
 | testmode_error, LSB | at most 1 | 0 | 0 | 0 | testmode | extracted core |
 | testmode_offset, LSB | reported | 0 | 0 | 0 | testmode | extracted core |
-| decision_time, ns | at most 10 | 0.96 | 1.68 | 0.74 | decision | extracted core, SR latch schematic |
-| decision_time (nscore.toml), ns | at most 10 | 0.91 | 1.60 | 0.70 | decision | extracted core alone |
+| decision_time, ns | at most 10 | 1.16 | 1.61 | 0.93 | decision | extracted core, SR latch schematic |
+| decision_time (nscore.toml), ns | at most 10 | 1.10 | 1.54 | 0.88 | decision | extracted core alone |
 | lsb_array_weight, % | -1 to 1 | 0.125 | 0.198 | 0.064 | cdac | schematic |
-| integrator_gain, nominal | 10.5 to 16 | 12.74 | 12.83 | 12.53 | integrator | extracted core |
-| integrator_gain, 5 samples | 10.5 to 16 | 11.98 to 13.81 | 11.88 to 14.13 | 11.87 to 13.45 | integrator | extracted core |
-| ntf_zero | 0.88 to 0.92 | 0.903 | 0.903 | 0.900 | integrator | extracted core |
+| integrator_gain, nominal | 10.5 to 16 | 12.84 | 12.67 | 12.68 | integrator | extracted core |
+| integrator_gain, 5 samples | 10.5 to 16 | 12.62 to 12.84 | 12.43 to 12.66 | 12.48 to 12.71 | integrator | extracted core |
+| ntf_zero | 0.88 to 0.92 | 0.901 | 0.903 | 0.900 | integrator | extracted core |
 | logic_bench, failures | 0 | 0 | | | logic | RTL in Icarus |
 | logic_reset, unknown outputs | 0 | 0 | | | logic_reset | RTL in Icarus |
-| sndr, dB, 5 samples | at least 62 | 69.80 to 74.29 | 70.00 to 75.38 | 69.28 to 73.45 | model | model, parameters from the extracted core |
-| sndr_stretch, dB, 5 samples | at least 68 (stretch) | 69.80 to 74.29 | 70.00 to 75.38 | 69.28 to 73.45 | model | model, parameters from the extracted core |
-| model_agreement, LSB rms | at most 0.3 | 0.148 | | | agreement | model against the extracted core |
+| sndr, dB, 5 samples | at least 62 | 69.62 to 74.84 | 69.92 to 75.60 | 69.37 to 73.99 | model | model, parameters from the extracted core |
+| sndr_stretch, dB, 5 samples | at least 68 (stretch) | 69.62 to 74.84 | 69.92 to 75.60 | 69.37 to 73.99 | model | model, parameters from the extracted core |
+| model_agreement, LSB rms | at most 0.3 | 0.185 | | | agreement | model against the extracted core |
 | logic_setup_slack, ns | at least 0 | 2.32 | | | flow | routed layout, slow and fast Liberty |
 | logic_hold_slack, ns | at least 0 | 0.093 | | | flow | routed layout, slow and fast Liberty |
 | logic_route, violations | 0 | 0 | | | flow | routed layout |
 
-The same run printed these figures, which have no row of their own.
+The same run printed these figures, which have no row of their own. The spread of g and of the offset over 40 seeds is in doc/records/gain_spread.md.
 
 | Figure | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
-| Comparator offset at the top plates, 5 samples, mV | -51.4 to +15.0 | -52.1 to +15.7 | -51.2 to +14.3 | integrator |
-| First sharing, fraction of the residue kept | 0.880 | 0.881 | 0.877 | integrator |
-| Kickback onto C3 per firing, mV | 17.5 | 13.0 | 22.7 | integrator |
-| Lowest vcm, V | 0.868 | 0.853 | 0.860 | testmode |
+| Comparator offset at the top plates, 5 samples, mV | -28.1 to +12.9 | -27.9 to +12.5 | -28.0 to +12.7 | integrator |
+| First sharing, fraction of the residue kept | 0.879 | 0.881 | 0.876 | integrator |
+| Kick onto C3 when the imbalance is read, common mode, mV | 23.2 | 17.6 | 29.9 | integrator |
+| Kick onto C3 after the decision, common mode, mV | 52.3 | 39.5 | 66.9 | integrator |
+| Kick onto C3 when the imbalance is read, differential, 5 samples, mV | -0.15 to -0.36 | -0.14 to -0.33 | -0.17 to -0.40 | integrator |
+| Lowest vcm, V | 0.865 | 0.852 | 0.856 | testmode |
 | Lowest vcm, V | 0.863 | 0.844 | 0.859 | ns_dc |
 | Full-scale sum of all weights, units | 256.00 | 256.02 | 256.00 | cdac |
-| Comparator energy per decision at 1 mV, pJ | 0.37 | 0.32 | 0.47 | decision |
-| Comparator noise per decision at the main input, .noise estimate over the gm window, mV rms | 4.16 | 3.34 | 4.79 | model |
+| Comparator energy per decision at 1 mV, pJ | 0.61 | 0.52 | 0.75 | decision |
+| Comparator noise per decision at the main input, .noise estimate over the gm window, mV rms | 3.11 | 2.38 | 3.70 | model |
 
 ns_sine's lowest vcm at tt was 0.869 V. The layout of the core (layout/nscore.tcl) is 92.9 by 95.8 um, and doc/nscore_layout.png shows it.
 
