@@ -167,23 +167,13 @@ def corner_section(corner, seeds, failed, minutes):
     return lines, summary
 
 
-def write_section(record, name, title, commit, command, corner_lines, schematic):
-    """Replace one design's section of the record and keep the others."""
+def replace_section(record, name, body):
+    """Put one section into the record in place of its earlier run, keeping the others."""
     text = record.read_text() if record.exists() else HEADER
     if not text.startswith(HEADER.splitlines()[0]):
         raise InputError(f"{record} was not written by this script; give another --record")
     begin, end = BEGIN.format(name=name), END.format(name=name)
-    source = "every block from its schematic" if schematic else "extracted core, the other blocks from their schematics"
-    body = [begin, f"## {title}", "",
-            f"Run: `{command}` on {commit}, the integrator bench ({source}) through `signoff sim`. "
-            f"Seeds 1 to 5 are the seeds of the rows in CI.", "",
-            f"The test-mode margin is {MARGIN_CODES} codes of {1000 * LSB_VOLT:.2f} mV at the input, "
-            f"{MARGIN_MV:.1f} mV at the top plates, which see {TOP_PLATE_GAIN} of an input. The gain row is "
-            f"{GAIN_LOW} to {GAIN_HIGH}.", ""]
-    for lines in corner_lines:
-        body += lines + [""]
-    body.append(end)
-    section = "\n".join(body)
+    section = "\n".join([begin] + body + [end])
     if begin in text:
         if end not in text:
             raise InputError(f"{record} has the start of section {name} but not its end")
@@ -193,6 +183,20 @@ def write_section(record, name, title, commit, command, corner_lines, schematic)
     else:
         text = text.rstrip("\n") + "\n\n" + section + "\n"
     record.write_text(text)
+
+
+def write_section(record, name, title, commit, command, corner_lines, schematic):
+    """Replace one design's section of the record and keep the others."""
+    source = "every block from its schematic" if schematic else "extracted core, the other blocks from their schematics"
+    body = [f"## {title}", "",
+            f"Run: `{command}` on {commit}, the integrator bench ({source}) through `signoff sim`. "
+            f"Seeds 1 to 5 are the seeds of the rows in CI.", "",
+            f"The test-mode margin is {MARGIN_CODES} codes of {1000 * LSB_VOLT:.2f} mV at the input, "
+            f"{MARGIN_MV:.1f} mV at the top plates, which see {TOP_PLATE_GAIN} of an input. The gain row is "
+            f"{GAIN_LOW} to {GAIN_HIGH}.", ""]
+    for lines in corner_lines:
+        body += lines + [""]
+    replace_section(record, name, body)
 
 
 def section_seeds(text, name, corner):
@@ -244,19 +248,10 @@ def compare_section(record, first, second, corner):
 
 def write_compare(record, name, title, command, corner_lines):
     """Replace one comparison section of the record and keep the others."""
-    text = record.read_text()
-    begin, end = BEGIN.format(name=name), END.format(name=name)
-    body = [begin, f"## {title}", "", f"Made by `{command}` from the sections above, with no simulation.", ""]
+    body = [f"## {title}", "", f"Made by `{command}` from the sections above, with no simulation.", ""]
     for lines in corner_lines:
         body += lines + [""]
-    body.append(end)
-    section = "\n".join(body)
-    if begin in text:
-        head, rest = text.split(begin, 1)
-        text = head + section + rest.split(end, 1)[1]
-    else:
-        text = text.rstrip("\n") + "\n\n" + section + "\n"
-    record.write_text(text)
+    replace_section(record, name, body)
 
 
 def main(argv=None):
